@@ -1,0 +1,48 @@
+# tiara-null build
+
+export PDK := ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
+
+CELLS := mixer lo_driver slice bias
+LEAVES := opamp3 tia_main tia_aux rf2_trim lnta combiner
+XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
+
+.PHONY: all netlist test clean
+
+all: netlist
+
+netlist: $(CELLS:%=build/netlist/%.spice)
+
+build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) | build/netlist
+	@mkdir -p $(HOME)/.xschem
+	$(XSCHEM) -o build/netlist $< > build/netlist/$*.log 2>&1 || (cat build/netlist/$*.log; exit 1)
+	@if grep -q 'IS MISSING' $@; then grep 'IS MISSING' $@; rm -f $@; exit 1; fi
+	@test -s $@
+
+build/netlist:
+	mkdir -p $@
+
+clean:
+	rm -rf build
+
+TCLSH := tclsh
+CONFIGS := $(wildcard signoff/*.toml)
+RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+# Run the receiver at typical and print its table
+.PHONY: typical
+all: typical
+typical: netlist
+	@for bench in conv noise loop startup; do \
+		signoff sim signoff/tiara.toml $$bench --corner tt || exit 1; \
+	done
+
+# Measurement tests, then every sign-off configuration
+test: netlist
+	$(TCLSH) tests/all.tcl
+	@status=0; for config in $(RUN_CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	exit $$status

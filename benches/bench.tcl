@@ -1,0 +1,256 @@
+# Command bench support
+
+namespace eval bench {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable dir ""
+    variable vdd ""
+    variable corner ""
+}
+
+source [file join $bench::root meas spectrum.tcl]
+source [file join $bench::root meas loop.tcl]
+source [file join $bench::root meas noise.tcl]
+source [file join $bench::root meas rf.tcl]
+
+proc bench::env {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "bench: $name is not set (run this bench through signoff)"
+    }
+    return $::env($name)
+}
+
+# Take the corner from signoff and prepare the run folder
+proc bench::setup {} {
+    variable dir
+    variable vdd
+    variable corner
+    set dir [env SIGNOFF_DIR]
+    set vdd [env SIGNOFF_VDD]
+    set corner [env SIGNOFF_CORNER]
+    env SIGNOFF_HEADER
+    env SIGNOFF_NETLIST
+    file mkdir $dir
+
+    # load the kit's OSDI models from this folder's own init file
+    set kit [file join [env PDK_ROOT] ihp-sg13g2 libs.tech ngspice]
+    set handle [open [file join $dir .spiceinit] w]
+    puts $handle "set ng_nomodcheck"
+    puts $handle "set num_threads=1"
+    foreach model {psp103 psp103_nqs r3_cmc mosvar} {
+        puts $handle "osdi [file join $kit osdi $model.osdi]"
+    }
+    close $handle
+}
+
+proc bench::progress {text} {
+    puts stderr "[clock format [clock seconds] -format %T] $text"
+}
+
+# Print a figure for signoff
+proc bench::figure {name value {format %.4g}} {
+    if {![meas::finite $value]} {
+        error "bench: figure $name is not a number: '$value'"
+    }
+    puts [format "%s = $format" $name $value]
+    flush stdout
+}
+
+# Return the deck lines that load the corner and the cells
+proc bench::preamble {} {
+    variable root
+    return [join [list \
+        ".include [env SIGNOFF_HEADER]" \
+        ".include [env SIGNOFF_NETLIST]" \
+        ".include [file join $root spice rx.spice]" \
+        ".param vdd=$bench::vdd"] \n]
+}
+
+# Write a deck into the run folder, run ngspice on it and check its log
+proc bench::run {name text} {
+    variable dir
+    set deck [file join $dir $name.spice]
+    set log [file join $dir $name.log]
+    set handle [open $deck w]
+    puts $handle $text
+    close $handle
+
+    set here [pwd]
+    cd $dir
+    try {
+        set status [catch {exec ngspice -b $deck << "" > $log 2>@1} message]
+    } finally {
+        cd $here
+    }
+    set handle [open $log r]
+    set output [read $handle]
+    close $handle
+    foreach line [split $output \n] {
+        if {[regexp -nocase {^\s*(error|fatal)|timestep too small|singular matrix|simulation interrupted} $line]} {
+            error "bench: ngspice failed on $name: [string trim $line] (see $log)"
+        }
+    }
+    if {$status} {
+        error "bench: ngspice exited with an error on $name: $message (see $log)"
+    }
+    return $log
+}
+
+# Return the value printed as 'name = number' in an ngspice log
+proc bench::logged {log name} {
+    set handle [open $log r]
+    set text [read $handle]
+    close $handle
+    set pattern "(?n)^[string map {( \\( ) \\) . \\. \[ \\\[ \] \\\]} $name]\\s+=\\s+(\\S+)"
+    set values [regexp -all -inline $pattern $text]
+    if {[llength $values] == 0} {
+        error "bench: $log does not print $name"
+    }
+    set value [lindex $values end]
+    if {![meas::finite $value]} {
+        error "bench: $log prints $name as '$value'"
+    }
+    return $value
+}
+
+# Return the deck lines of the code sources D0 to D3
+proc bench::code_sources {code} {
+    set lines {}
+    for {set bit 0} {$bit < 4} {incr bit} {
+        set level [expr {($code >> $bit) & 1 ? $bench::vdd : 0}]
+        lappend lines "vd$bit d$bit 0 dc $level"
+    }
+    return [join $lines \n]
+}
+
+# Return the ngspice commands that set the code sources to a code
+proc bench::code_alters {code} {
+    set lines {}
+    for {set bit 0} {$bit < 4} {incr bit} {
+        set level [expr {($code >> $bit) & 1 ? $bench::vdd : 0}]
+        lappend lines "alter vd$bit dc=$level"
+    }
+    return [join $lines \n]
+}
+
+# Return the text of one subcircuit definition
+proc bench::subckt_text {text name} {
+    set body {}
+    set inside 0
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {!$inside && $first eq ".subckt" && [string equal -nocase [lindex $words 1] $name]} {
+            set inside 1
+        }
+        if {$inside} {
+            lappend body $line
+            if {$first eq ".ends"} {
+                return [join $body \n]
+            }
+        }
+    }
+    error "bench: the netlist defines no subcircuit $name"
+}
+
+# Copy a subcircuit under a new name, with edits to some instance lines
+#   edits: list of {instance model_or_empty node_index_or_empty new_node}
+proc bench::derive {text name newname edits {extra {}}} {
+    set body [subckt_text $text $name]
+    set lines [split $body \n]
+
+    # join continuation lines so that each instance is one line
+    set joined {}
+    foreach line $lines {
+        if {[string match +* [string trimleft $line]] && [llength $joined] > 0} {
+            lset joined end "[lindex $joined end] [string range [string trimleft $line] 1 end]"
+        } else {
+            lappend joined $line
+        }
+    }
+
+    set out {}
+    set done {}
+    foreach line $joined {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            lset words 1 $newname
+            lappend out [join $words]
+            continue
+        }
+        foreach edit $edits {
+            lassign $edit instance model index node
+            if {$first ne [string tolower $instance]} continue
+            # find where the node list ends: the subcircuit name is the last word before any parameter
+            set last [expr {[llength $words] - 1}]
+            while {$last > 0 && [string first = [lindex $words $last]] >= 0} {
+                incr last -1
+            }
+            if {$index ne ""} {
+                if {$index + 1 >= $last} {
+                    error "bench: $instance in $name has no node $index"
+                }
+                lset words [expr {$index + 1}] $node
+            }
+            if {$model ne ""} {
+                lset words $last $model
+            }
+            lappend done $instance
+        }
+        lappend out [join $words]
+    }
+    foreach edit $edits {
+        if {[lindex $edit 0] ni $done} {
+            error "bench: $name has no instance [lindex $edit 0]"
+        }
+    }
+
+    # put extra lines before .ends
+    set out [lrange $out 0 end-1]
+    foreach line $extra {
+        lappend out $line
+    }
+    lappend out ".ends $newname"
+    return [join $out \n]
+}
+
+# Return the instance name and nodes of the one instance of a model in a subcircuit
+proc bench::instance_of {text name model} {
+    set found [instances_of $text $name $model]
+    if {[llength $found] != 1} {
+        error "bench: $name holds [llength $found] instances of $model, expected one"
+    }
+    return [lindex $found 0]
+}
+
+proc bench::read_file {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# Return {name nodes} of every instance of a model in a subcircuit
+proc bench::instances_of {text name model} {
+    set body [subckt_text $text $name]
+    set found {}
+    foreach line [split $body \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] < 2 || ![string match -nocase x* [lindex $words 0]]} continue
+        set last [expr {[llength $words] - 1}]
+        while {$last > 0 && [string first = [lindex $words $last]] >= 0} {
+            incr last -1
+        }
+        if {[string equal -nocase [lindex $words $last] $model]} {
+            lappend found [list [lindex $words 0] [lrange $words 1 [expr {$last - 1}]]]
+        }
+    }
+    return $found
+}
+
+# Return the port names of a subcircuit
+proc bench::ports_of {text name} {
+    set body [subckt_text $text $name]
+    set first [lindex [split $body \n] 0]
+    return [lrange [regexp -all -inline {\S+} $first] 2 end]
+}

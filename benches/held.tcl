@@ -1,0 +1,150 @@
+# Receiver with one phase held on, and the RF2 trim search
+
+source [file join [file dirname [file normalize [info script]]] bench.tcl]
+
+namespace eval held {
+    # LO gate coupling ratio of lo_driver, measured 0.89 to 0.92 over the corners
+    variable coupling 0.9
+    variable if_freq 10e6
+    variable fold [expr {1.0 + 1.0 / 4.3}]
+}
+
+# Return the deck of rx_core with G0 held on and G1 to G3 held off
+#   rsw: the extra switch resistance per side of the floating 200 ohm reference
+proc held::deck {title code rsw body {core rx_core} {extra {}}} {
+    variable coupling
+    set on [expr {0.75 * $coupling}]
+    set off [expr {0.25 * $coupling}]
+    return [join [list \
+        $title \
+        [bench::preamble] \
+        $extra \
+        "xrx rfp rfn g0 g1 g2 g3 outip outin outqp outqn d0 d1 d2 d3 vg vdd 0 $core" \
+        "vdd vdd 0 dc $bench::vdd" \
+        [bench::code_sources $code] \
+        "* gates held at the switching on- and off-levels" \
+        "bg0 g0h 0 v = v(vg) + [expr {$on * $bench::vdd}]" \
+        "bg1 g1h 0 v = v(vg) - [expr {$off * $bench::vdd}]" \
+        "bg2 g2h 0 v = v(vg) - [expr {$off * $bench::vdd}]" \
+        "bg3 g3h 0 v = v(vg) - [expr {$off * $bench::vdd}]" \
+        "rg0 g0h g0 1k noisy=0" \
+        "rg1 g1h g1 1k noisy=0" \
+        "rg2 g2h g2 1k noisy=0" \
+        "rg3 g3h g3 1k noisy=0" \
+        "* floating 4RS reference with one extra RSW per side" \
+        "rswp rfp sp $rsw" \
+        "rsrc sp sq 200" \
+        "vin sq sr dc 0 ac 1" \
+        "rswn sr rfn $rsw" \
+        "* output loads" \
+        "cloadip outip 0 0.5p" \
+        "cloadin outin 0 0.5p" \
+        "cloadqp outqp 0 0.5p" \
+        "cloadqn outqn 0 0.5p" \
+        ".options reltol=1e-4" \
+        ".control" \
+        "set num_threads=1" \
+        $body \
+        ".endc" \
+        ".end"] \n]
+}
+
+# Return the instance paths of the held G0 switches and of the I slice's RB resistors
+proc held::names {} {
+    set text [bench::read_file [bench::env SIGNOFF_NETLIST]]
+
+    set gate [lindex [bench::ports_of $text mixer] 2]
+    set switches {}
+    foreach instance [bench::instances_of $text mixer sg13_lv_nmos] {
+        lassign $instance name nodes
+        if {[string equal -nocase [lindex $nodes 1] $gate]} {
+            lappend switches [string tolower "n.xrx.xmix.$name.nsg13_lv_nmos"]
+        }
+    }
+    if {[llength $switches] == 0} {
+        error "held: no mixer switch has its gate on $gate"
+    }
+
+    set input [lindex [bench::ports_of $text tia_main] 0]
+    set resistors {}
+    foreach instance [bench::instances_of $text tia_main rppd] {
+        lassign $instance name nodes
+        if {[lsearch -exact -nocase [lrange $nodes 0 1] $input] >= 0} {
+            lappend resistors [string tolower $name]
+        }
+    }
+    if {[llength $resistors] == 0} {
+        error "held: no rppd of tia_main touches its input $input"
+    }
+    return [list $switches $resistors]
+}
+
+# Return {rsw vg vcm} from an operating point of the held receiver
+proc held::operating_point {} {
+    lassign [names] switches
+    set prints {}
+    foreach switch $switches {
+        lappend prints "print @$switch\[gds\]"
+    }
+    set body [join [list "op" "print v(vg)" "print v(xrx.su)" "print v(outip)" "print v(outin)" {*}$prints] \n]
+    set log [bench::run held_op [deck "held receiver operating point" 8 10 $body]]
+
+    # the start-up switches short the LNTA gates, so SU must be released here
+    set startup [bench::logged $log v(xrx.su)]
+    if {$startup > 0.1 * $bench::vdd} {
+        error "held: SU sits at $startup V at the operating point"
+    }
+
+    set resistance {}
+    foreach switch $switches {
+        lappend resistance [expr {1.0 / [bench::logged $log "@$switch\[gds\]"]}]
+    }
+    set vcm [expr {([bench::logged $log v(outip)] + [bench::logged $log v(outin)]) / 2.0}]
+    return [list [meas::mean $resistance] [bench::logged $log v(vg)] $vcm]
+}
+
+# Return the noise densities at an output of the held receiver for one code
+proc held::noise {name code rsw output} {
+    variable if_freq
+    set body [join [list \
+        "noise $output vin lin 1 $if_freq $if_freq 1" \
+        "setplot noise1" \
+        "print all > $name.txt"] \n]
+    bench::run $name [deck "held receiver noise at code $code" $code $rsw $body]
+    return [meas::read_noise [file join $bench::dir $name.txt]]
+}
+
+# Return the RB noise density of the I slice in a noise listing
+proc held::rb_noise {densities} {
+    lassign [names] switches resistors
+    set patterns {}
+    set total 0.0
+    foreach side {xmain_p xmain_n} {
+        foreach resistor $resistors {
+            set value [meas::noise_of $densities "onoise_n.xrx.xslice_i.$side.$resistor.nr1"]
+            set total [expr {$total + $value * $value}]
+        }
+    }
+    return [expr {sqrt($total)}]
+}
+
+# Search the code of least RB noise at the combined output, coarse then fine
+proc held::search {rsw} {
+    set residual {}
+    set best ""
+    foreach step {coarse 2 1} {
+        if {$step eq "coarse"} {
+            set codes {1 5 9 13}
+        } else {
+            set codes [list [expr {$best - $step}] [expr {$best + $step}]]
+        }
+        foreach code $codes {
+            if {$code < 0 || $code > 15 || [dict exists $residual $code]} continue
+            set densities [noise search_$code $code $rsw "v(outip,outin)"]
+            dict set residual $code [rb_noise $densities]
+            bench::progress "code $code: RB noise [format %.3g [dict get $residual $code]] V/rtHz at the combined output"
+        }
+        lassign [meas::worst_min $residual] value best
+    }
+    return [list $best $residual]
+}

@@ -1,0 +1,133 @@
+# Loop bench: phase margin of every TIA of the I slice and of the bias loop
+
+source [file join [file dirname [file normalize [info script]]] held.tcl]
+
+bench::setup
+bench::progress "loop bench at $bench::corner"
+set netlist [bench::read_file [bench::env SIGNOFF_NETLIST]]
+set sweep "ac dec 40 1e4 1e11"
+
+# Return the probe lines and the instance edit that break a node at one instance
+proc probe {instance index node} {
+    set lines [list \
+        "vtian tian_amp $node dc 0 ac 0" \
+        "itian 0 $node dc 0 ac 0"]
+    return [list [list $instance "" $index tian_amp] $lines]
+}
+
+# Return the control lines that inject at a probe, for one code
+proc inject {path code input} {
+    set lines [list [bench::code_alters $code]]
+    foreach {kind voltage current} {tv 1 0 ti 0 1} {
+        lappend lines \
+            "alter @v.$path.vtian\[acmag\]=$voltage" \
+            "alter @i.$path.itian\[acmag\]=$current" \
+            $::sweep \
+            "wrdata ${kind}_$code.txt v($path.tian_amp) i(v.$path.vtian) v($input)"
+    }
+    return [join $lines \n]
+}
+
+# Return the full name of a node of a TIA in the I slice, through the slice when it is a port
+proc node_path {netlist model tia node} {
+    set ports [bench::ports_of $netlist $model]
+    set index [lsearch -exact -nocase $ports $node]
+    if {$index < 0} {
+        return "xrx.xslice_i.$tia.$node"
+    }
+    set instance [lindex [lsearch -inline -index 0 -nocase [bench::instances_of $netlist slice $model] $tia] 1]
+    set net [lindex $instance $index]
+    if {[lsearch -exact -nocase [bench::ports_of $netlist slice] $net] >= 0} {
+        error "loop: $node of $tia reaches the slice's port $net"
+    }
+    return "xrx.xslice_i.$net"
+}
+
+# Return {pm_deg f_unity gain_30m} from the two injection runs of one code
+proc margin {code} {
+    set tv [meas::read_columns [file join $bench::dir tv_$code.txt] 9]
+    set ti [meas::read_columns [file join $bench::dir ti_$code.txt] 9]
+    set freqs [lindex $tv 0]
+    set gains {}
+    set amplifier {}
+    foreach f $freqs \
+        ar [lindex $tv 1] ai [lindex $tv 2] xr [lindex $tv 7] xi [lindex $tv 8] \
+        ir [lindex $ti 4] ii [lindex $ti 5] {
+        # voltage ratio -v(amp)/v(load) with v(amp) - v(load) = 1 V injected
+        set voltage_ratio [meas::cmul {-1.0 0.0} [meas::cdiv [list $ar $ai] [list [expr {$ar - 1.0}] $ai]]]
+        # current ratio -i(amp)/i(load) with 1 A injected into the load side
+        set current_ratio [meas::cmul {-1.0 0.0} [meas::cdiv [list $ir $ii] [list [expr {$ir + 1.0}] $ii]]]
+        lappend gains [meas::loop_gain $voltage_ratio $current_ratio]
+        lappend amplifier [meas::cdiv [list $ar $ai] [list $xr $xi]]
+    }
+    lassign [meas::phase_margin $freqs $gains] pm f_unity
+    return [list $pm $f_unity [meas::db20 [meas::gain_at $freqs $amplifier 30e6]]]
+}
+
+# Find the held switch resistance and the code, as the other benches do
+lassign [held::operating_point] rsw vg vcm
+lassign [held::search $rsw] trimmed
+
+# Break each TIA of the I slice at its op-amp output
+set results {}
+foreach {tia model codes} [list \
+        xmain_p tia_main [list $trimmed] \
+        xmain_n tia_main [list $trimmed] \
+        xaux_p tia_aux {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} \
+        xaux_n tia_aux {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}] {
+    lassign [bench::instance_of $netlist $model opamp3] amplifier nodes
+    lassign $nodes input out
+    lassign [probe $amplifier 1 $out] edit lines
+    set extra [list \
+        [bench::derive $netlist $model ${model}_tian [list $edit] $lines] \
+        [bench::derive $netlist slice slice_tian [list [list $tia ${model}_tian "" ""]]] \
+        [bench::derive [bench::read_file [file join $bench::root spice rx.spice]] rx_core rx_core_tian [list {xslice_i slice_tian "" ""}]]]
+    set path "xrx.xslice_i.$tia"
+    set input_path [node_path $netlist $model $tia $input]
+    # silence the reference source, which the noise runs excite
+    set body [join [concat [list "alter vin acmag=0"] [lmap code $codes {inject $path $code $input_path}]] \n]
+    bench::progress "breaking $tia at its op-amp output ($amplifier), [llength $codes] code(s)"
+    bench::run loop_$tia [held::deck "loop gain of $tia" $trimmed $rsw $body rx_core_tian [join $extra \n]]
+    foreach code $codes {
+        lassign [margin $code] pm f_unity gain
+        bench::progress "$tia code $code: margin [format %.1f $pm] deg at [format %.3g $f_unity] Hz, op-amp [format %.1f $gain] dB at 30 MHz"
+        dict set results $tia/$code [list $pm $f_unity $gain]
+    }
+}
+
+# Break the common-mode loop at the VBP output of bias
+set core [bench::read_file [file join $bench::root spice rx.spice]]
+set bias_ports [bench::ports_of $netlist bias]
+set vbp_index [lsearch -exact $bias_ports VBP]
+lassign [probe xbias $vbp_index VBP] edit lines
+set extra [bench::derive $core rx_core rx_core_tian [list $edit] $lines]
+set input_path xrx.auxip
+set body [join [list "alter vin acmag=0" [inject xrx $trimmed $input_path]] \n]
+bench::progress "breaking the common-mode loop at the VBP output of bias"
+bench::run loop_cm [held::deck "common-mode loop gain" $trimmed $rsw $body rx_core_tian $extra]
+lassign [margin $trimmed] pm_cm f_cm
+bench::progress "common-mode loop: margin [format %.1f $pm_cm] deg at [format %.3g $f_cm] Hz"
+
+# Pick the worst of each kind
+set main {}
+set aux {}
+set gain {}
+dict for {key value} $results {
+    lassign $value pm f_unity amplifier
+    if {[string match xmain* $key]} {
+        dict set main $key $pm
+    } else {
+        dict set aux $key $pm
+    }
+    dict set gain $key $amplifier
+}
+lassign [meas::worst_min $main] pm_main where_main
+lassign [meas::worst_min $aux] pm_aux where_aux
+lassign [meas::worst_min $gain] gain_min where_gain
+bench::progress "worst main loop $where_main, worst aux loop $where_aux, lowest op-amp gain $where_gain"
+
+bench::figure pm_main_deg $pm_main
+bench::figure pm_aux_deg $pm_aux
+bench::figure pm_cm_deg $pm_cm
+bench::figure opamp_gain_30m_db $gain_min
+bench::figure code $trimmed %d

@@ -1,0 +1,81 @@
+rx start-up from a supply ramp with the LO static
+.include spice/rx.spice
+.param tramp=100n
+
+xrx rfp rfn lo0 lo1 lo2 lo3 outip outin outqp outqn d0 d1 d2 d3 vdd 0 rx
+vdd vdd 0 pwl(0 0 {tramp} {vdd})
+
+* LO inputs held low through their 50 ohm sources
+vlo0 los0 0 dc 0
+vlo1 los1 0 dc 0
+vlo2 los2 0 dc 0
+vlo3 los3 0 dc 0
+rlo0 los0 lo0 50
+rlo1 los1 lo1 50
+rlo2 los2 lo2 50
+rlo3 los3 lo3 50
+
+* mid code, high bit tied to the ramping supply
+rd0 d0 0 1k
+rd1 d1 0 1k
+rd2 d2 0 1k
+rd3 d3 vdd 1k
+
+* floating 100 ohm source without signal, output loads
+rsrc rfp rfn 100
+cloadip outip 0 0.5p
+cloadin outin 0 0.5p
+cloadqp outqp 0 0.5p
+cloadqn outqn 0 0.5p
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+set worst = 0
+set valid = 1
+
+* ramps of 100 ns, 5 us and 50 us, each read from 1 us after its end
+foreach ramp 100n 5u 50u
+  alterparam tramp=$ramp
+  reset
+  let tend = $ramp + 20u
+  tran 10n $&tend
+  let from = $ramp + 1u
+  let late = time ge from
+  let tail = time ge (tend - 1u)
+
+  * common modes of the combined, main and aux outputs of both channels
+  let cm_i = (v(outip) + v(outin)) / 2
+  let cm_q = (v(outqp) + v(outqn)) / 2
+  let cm_mi = (v(xrx.xcore.mainip) + v(xrx.xcore.mainin)) / 2
+  let cm_mq = (v(xrx.xcore.mainqp) + v(xrx.xcore.mainqn)) / 2
+  let cm_ai = (v(xrx.xcore.auxip) + v(xrx.xcore.auxin)) / 2
+  let cm_aq = (v(xrx.xcore.auxqp) + v(xrx.xcore.auxqn)) / 2
+
+  * final value as the mean of the last microsecond
+  let err = 0
+  foreach node cm_i cm_q cm_mi cm_mq cm_ai cm_aq
+    let final = mean($node * tail) / mean(tail)
+    let node_err = vecmax(abs($node - final) * late)
+    echo ramp $ramp: $node ends at $&final V, largest distance $&node_err V
+    if node_err > err
+      let err = node_err
+    end
+  end
+  if mean(late) le 0
+    echo startup: no samples from 1 us after the $ramp ramp
+    set valid = 0
+  end
+  echo ramp $ramp: largest common-mode error $&err V from 1 us after the ramp
+  if err > $worst
+    set worst = $&err
+  end
+end
+
+* the figure exists only when every window held samples
+if $valid > 0
+  let cm_error_mv = $worst * 1000
+  print cm_error_mv
+end
+.endc
+.end

@@ -1,0 +1,178 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the specification and the plan,
+and each change to the architecture gets the same review. Every finding below was shown with a failing
+case worked by hand. The table gives the case, its severity, the fix or the reason for none, and the
+bench or run that covers it. The figures that these benches print are in the README's table of results.
+
+Findings on the first plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 15 25 15
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The LO gates are MIM-coupled, so at an operating point every gate sits at VG. Phase 0 cannot be
+       held on in ``.noise`` or ``.ac``, and either all switches are off or G0 and G2 short the baseband pair.
+     - Blocks the noise and loop rows
+     - ``noise`` and ``loop`` leave ``lo_driver`` out and hold G0 at VG + 0.75·k·VDD and G1 to G3 at
+       VG − 0.25·k·VDD through 1 kΩ
+     - ``noise``, ``loop``; the held switch against the switching one in ``doc/notes/held-switch.md``
+   * - R2
+     - A combiner of 4 kΩ per branch adds 0.8 to 1.2 to the noise factor, so NF is 5.6 dB at tt and above
+       6 dB at ss_hot.
+     - Blocks ``nf_dsb`` at slow corners
+     - 400 Ω per branch, in the NF budget; the loop bench loads each TIA with it
+     - ``nf_dsb`` at every corner; ``loop``
+   * - R3
+     - A source of RES − RSW counts one RSW of switch noise as source noise, so NF reads 0.4 to 0.8 dB low.
+     - False pass of ``nf_dsb``
+     - A floating 200 Ω (4·RS) source is the reference, and one extra RSW per side counts as circuit noise
+     - ``noise``; tcltest ``noise-1`` on a resistive network of known noise figure
+   * - R4
+     - A 100 Ω source returned to ground pulls 2.5 mA out of each baseband node through RB and RF1.
+     - Blocks every row on such a bench
+     - Every bench drives RFP and RFN from a floating source; ``mixer`` holds the RF nodes at VCM through
+       high-ohmic rppd
+     - Operating points printed by ``noise`` and ``startup``
+   * - R5
+     - The combined gain factor is 0.9, so RF1 = 1.1 kΩ gives 18.3 dB at tt and 17.0 dB with RSW = 20 Ω.
+     - Costs most of the gain margin
+     - RF1 ≈ 1.33 kΩ, CF1 ≈ 1.2 pF, op-amp gain ≥ 36 dB at 30 MHz
+     - ``conv_gain`` at every corner
+   * - R6
+     - At ss, 1.08 V and −40 °C, VTN + |VTP| of short devices reaches the supply, the op-amp's gm falls
+       about tenfold and the loop gain at 30 MHz falls to about 0 dB.
+     - Blocks S11, gain and margins at ss_cold
+     - Channel lengths chosen from the reverse short-channel effect; RHP-zero resistor for the lowest gm2
+     - ``loop`` and ``conv`` at ss_cold; ``loop`` prints the op-amp gain at 30 MHz at every corner
+   * - R7
+     - Trim switches at VCM with their gates at VDD have about zero overdrive at tt and swamp a 3 % step.
+     - Blocks ``rb_cancel`` at ss corners
+     - Long-channel switches in high-ohm parallel branches, sized at ss_cold
+     - Rows ``rf2_step_min`` and ``rf2_step_max`` from ``noise`` at every corner
+   * - R8
+     - LNTA gate bias resistors add Rb·(fhp/f)² to the input, about 2 on F at fhp = 1 MHz with 5 pF.
+     - Blocks ``nf_dsb``
+     - At least 10 pF per gate and fhp ≤ 100 kHz; a start-up path for the slow gate settling
+     - ``nf_dsb``; ``cm_settle`` at every corner
+   * - R9
+     - The node pole RES·CN acts on the aux path alone; cancellation tops out at 16.5 dB with CN = 20 pF.
+     - Costs the cancellation margin
+     - CN ≈ 10 pF and RF2·CF2 = RF1·CF1 − RES·CN
+     - ``rb_cancel`` and ``rb_cancel_mismatch``
+   * - R10
+     - Three rows did not say where their figure comes from, and no row showed the bias loop's stability.
+     - Cannot be changed after locking
+     - Every row labelled; ``pm_cm`` added
+     - ``loop`` prints ``pm_cm_deg``
+   * - R11
+     - About 30 transients and 1,300 noise runs could take 20 to 40 minutes of CI on 8 cores.
+     - Risk to the 30-minute aim
+     - 200 ns ``conv`` runs, a coarse-then-fine trim search, faults aimed at short benches
+     - CI wall time printed by ``.ci/run``
+
+Cases from a second review of the plan
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 15 25 15
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Nothing reads the Q output, so swapped BBQP and BBQN in ``rx``, or a reversed code bus on the Q
+       slice, would pass every row.
+     - Wrong Q channel ships
+     - ``conv`` reads the Q output too
+     - Rows ``conv_gain_q`` (17 to 23 dB) and ``iq_phase`` (Q leads I by 85° to 95°)
+   * - C2
+     - A start-up detector that releases a fixed delay after VDD crosses a level passes a 100 ns ramp but
+       leaves the LNTA gates 0.15 V behind after a 5 µs ramp.
+     - Blocks ``cm_settle`` for slow ramps
+     - ``bias`` holds SU until the supply has stopped rising; ``startup`` runs ramps of 100 ns, 5 µs and
+       50 µs and takes the largest error from 1 µs after each ramp to its end
+     - ``cm_settle``
+   * - C3
+     - The plan's ports give ``bias`` no aux sense inputs and no start-up control, so the common-mode loop
+       closes on the replica alone.
+     - Wrong final aux common mode
+     - ``bias`` senses AUXIP, AUXIN, AUXQP and AUXQN and drives SU; ``lnta`` and ``slice`` take SU; the
+       gate resistors and their switches are in ``lnta``
+     - ``startup`` reads the aux output common modes; ``loop`` prints ``pm_cm_deg``
+   * - C4
+     - ``conv`` starts with each gate at VG, so the first on-levels are 0.23 V too high and RSW reads low
+       in the window.
+     - False pass of gain and S11 at ss_cold
+     - ``conv`` starts each gate at its switching average
+     - Row ``gate_dc`` (each gate's mean within 10 mV of VG over the window)
+   * - C5
+     - No transistor two-tone run exists, so a sign error in the model's cubic terms is seen nowhere.
+     - IIP3 unchecked on transistors
+     - A recorded transistor two-tone make target
+     - Not built yet; listed in ``signoff/pending``
+
+Review of the changed plan
+--------------------------
+
+The port and start-up changes of C2 and C3 went to one more reviewer before design work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 15 25 15
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - At ss_cold the LNTA's NMOS gate sits near 0.7 V and its PMOS gate near 0.4 V, so an NMOS switch
+       across the NMOS gate resistor (43 MΩ) or a PMOS switch across the PMOS one (108 MΩ) never conducts.
+     - Blocks ``cm_settle`` at ss_cold
+     - A PMOS switch on the NMOS gate side and an NMOS switch on the PMOS gate side, or transmission gates
+     - ``cm_settle`` at ss_cold
+   * - R13
+     - With SU low the common-mode loop runs through the 1.6 µs gate network, so its crossover must stay
+       below about 83 kHz; with SU high it settles with 1.5 µs, and a start more than 36 mV off fails
+       ``cm_settle``.
+     - Blocks ``cm_settle`` or ``pm_cm``
+     - Limit the loop's range at the gates or preset it while SU is high; show the loop with SU low
+     - ``pm_cm`` and ``cm_settle``
+   * - R14
+     - Spending 1.8 mW on the LNTA for 7.5 mS per half puts 0.4 V across each degeneration resistor, so the
+       devices are in triode at ss.
+     - Risk to gain, NF and IIP3 at ss
+     - About 0.75 mA per inverter, gm/ID near 10, 0.2 V across Rdeg
+     - ``conv`` and ``noise`` at ss corners
+   * - R15
+     - Series trim segments need an 18 Ω LSB switch at ss_cold, 475 µm wide, with 3.7 pF inside a
+       feedback path whose CF2 is 0.18 pF.
+     - Risk to ``pm_aux`` and area
+     - Binary-weighted parallel branches from 62 kΩ to 7.75 kΩ, switches at the op-amp output end
+     - ``rf2_step_min``, ``rf2_step_max``, ``pm_aux``
+   * - R16
+     - A gate whose driver is high at t = 0 starts 135 to 149 mV above its steady level, and its mean is
+       15 mV off VG in the window for a gate time constant of 80 ns.
+     - Blocks gain and S11 through ``gate_dc``
+     - Every LO input starts low, so each gate starts at VG − 0.25·k·VDD; the gate time constant is kept
+       under 60 ns
+     - Row ``gate_dc``
+   * - R17
+     - A 50 µs ramp in a 20 µs run leaves an empty window, and a final value read at the last point can
+       still be settling.
+     - A start-up check that cannot run
+     - Each ramp runs to 20 µs after its end, the final value is the mean of the last 1 µs, and an empty
+       window prints no figure, so the row fails
+     - ``cm_settle``

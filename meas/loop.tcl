@@ -1,0 +1,73 @@
+# Loop gain and phase margin
+
+source [file join [file dirname [info script]] spectrum.tcl]
+
+# Combine Middlebrook's voltage and current return ratios into the loop gain
+proc meas::loop_gain {tv ti} {
+    set one {1.0 0.0}
+    set two {2.0 0.0}
+    set num [csub [cmul $tv $ti] $one]
+    set den [cadd [cadd $tv $ti] $two]
+    return [cdiv $num $den]
+}
+
+# Return {pm_deg f_unity} from loop gain samples, frequency ascending
+proc meas::phase_margin {freqs gains} {
+    variable pi
+    if {[llength $freqs] != [llength $gains] || [llength $freqs] < 2} {
+        error "meas: phase margin needs matching frequency and gain lists"
+    }
+    set previous_f ""
+    set unwrapped 0.0
+    foreach f $freqs gain $gains {
+        if {![finite $f] || [llength $gain] != 2 || ![finite [lindex $gain 0]] || ![finite [lindex $gain 1]]} {
+            error "meas: garbled loop gain sample at '$f'"
+        }
+        set magnitude [mag $gain]
+        set phase [phase_deg $gain]
+        if {$previous_f eq ""} {
+            if {$magnitude <= 1.0} {
+                error "meas: loop gain is below one at the lowest frequency $f Hz"
+            }
+            set unwrapped $phase
+        } else {
+            if {$f <= $previous_f} {
+                error "meas: frequencies are not ascending at $f Hz"
+            }
+            set unwrapped [expr {$unwrapped + [wrap_deg [expr {$phase - $previous_phase}]]}]
+            if {$magnitude <= 1.0} {
+                # interpolate in log frequency and log magnitude
+                set x0 [expr {log($previous_f)}]
+                set x1 [expr {log($f)}]
+                set y0 [expr {log($previous_magnitude)}]
+                set y1 [expr {log($magnitude)}]
+                set share [expr {$y0 == $y1 ? 0.0 : $y0 / ($y0 - $y1)}]
+                set f_unity [expr {exp($x0 + $share * ($x1 - $x0))}]
+                set phase_unity [expr {$previous_unwrapped + $share * ($unwrapped - $previous_unwrapped)}]
+                return [list [expr {180.0 + $phase_unity}] $f_unity]
+            }
+        }
+        set previous_f $f
+        set previous_phase $phase
+        set previous_magnitude $magnitude
+        set previous_unwrapped $unwrapped
+    }
+    error "meas: loop gain never falls to one up to $previous_f Hz"
+}
+
+# Return the gain magnitude at one frequency, interpolated in log frequency
+proc meas::gain_at {freqs gains f} {
+    set previous ""
+    foreach fi $freqs gain $gains {
+        if {$fi >= $f} {
+            if {$previous eq ""} {
+                return [mag $gain]
+            }
+            lassign $previous f0 g0
+            set share [expr {(log($f) - log($f0)) / (log($fi) - log($f0))}]
+            return [expr {exp(log([mag $g0]) + $share * (log([mag $gain]) - log([mag $g0])))}]
+        }
+        set previous [list $fi $gain]
+    }
+    error "meas: $f Hz lies above the last frequency"
+}

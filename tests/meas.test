@@ -1,0 +1,270 @@
+# Measurement tests
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root meas spectrum.tcl]
+source [file join $root meas loop.tcl]
+source [file join $root meas noise.tcl]
+source [file join $root meas rf.tcl]
+set cases [file join $root tests cases]
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# Build a uniformly sampled waveform from a list of {amplitude freq phase_deg}
+proc synth {tones step count {shape {}}} {
+    set pi [expr {acos(-1.0)}]
+    set times {}
+    set values {}
+    for {set n 0} {$n < $count} {incr n} {
+        set t [expr {$n * $step}]
+        set v 0.0
+        foreach tone $tones {
+            lassign $tone amplitude freq phase
+            set v [expr {$v + $amplitude * cos(2 * $pi * $freq * $t + $phase * $pi / 180.0)}]
+        }
+        if {$shape ne ""} {
+            set v [{*}$shape $v]
+        }
+        lappend times $t
+        lappend values $v
+    }
+    return [list $times $values]
+}
+
+# Run ngspice on a case deck in a scratch folder and return the folder
+proc run_case {deck} {
+    set folder [makeDirectory run_[file rootname [file tail $deck]]]
+    set here [pwd]
+    cd $folder
+    try {
+        exec -ignorestderr ngspice -b [file normalize $deck] << "" > ngspice.log 2>@1
+    } finally {
+        cd $here
+    }
+    return $folder
+}
+
+# Single-bin DFT
+test dft-1 {a two-tone signal gives each amplitude and phase} -body {
+    lassign [synth {{0.3 20e6 30} {0.01 40e6 -60}} 10e-12 5000] times values
+    set big [meas::dft_bin $times $values 20e6 0 50e-9]
+    set small [meas::dft_bin $times $values 40e6 0 50e-9]
+    list [near [meas::mag $big] 0.3 1e-9] [near [meas::phase_deg $big] 30 1e-6] \
+        [near [meas::mag $small] 0.01 1e-9] [near [meas::phase_deg $small] -60 1e-6]
+} -result {1 1 1 1}
+
+test dft-2 {a window offset from zero keeps the phase referred to its start} -body {
+    lassign [synth {{0.5 20e6 0}} 10e-12 20000] times values
+    set z [meas::dft_bin $times $values 20e6 150e-9 200e-9]
+    list [near [meas::mag $z] 0.5 1e-9] [near [meas::wrap_deg [meas::phase_deg $z]] [meas::wrap_deg [expr {360.0 * 20e6 * 150e-9}]] 1e-6]
+} -result {1 1}
+
+test dft-3 {an incoherent window fails} -body {
+    lassign [synth {{0.3 20e6 0}} 10e-12 5000] times values
+    meas::dft_bin $times $values 21.5e6 0 50e-9
+} -returnCodes error -match glob -result {*not coherent*}
+
+test dft-4 {non-uniform samples fail} -body {
+    set times {0 1e-9 2e-9 4e-9 5e-9 6e-9 7e-9 8e-9 9e-9 10e-9 11e-9 12e-9 13e-9}
+    set values [lrepeat [llength $times] 0.1]
+    meas::dft_bin $times $values 100e6 0 10e-9
+} -returnCodes error -match glob -result {*uniformly*}
+
+# Reading waveforms
+test read-1 {a missing file fails} -body {
+    meas::read_columns [file join $cases no_such_file.txt]
+} -returnCodes error -match glob -result {*cannot read*}
+
+test read-2 {a non-number fails} -body {
+    meas::read_columns [file join $cases wave_garbled.txt]
+} -returnCodes error -match glob -result {*non-number*}
+
+test read-3 {a short row fails} -body {
+    meas::read_columns [file join $cases wave_short_row.txt]
+} -returnCodes error -match glob -result {*fields*}
+
+test read-4 {an empty file fails} -setup {
+    set empty [makeFile {} empty.txt]
+} -body {
+    meas::read_columns $empty
+} -returnCodes error -match glob -result {*no data*}
+
+# Two-tone intermodulation
+proc cubic {v} {
+    # gain 10 with a compressive cubic term
+    expr {10.0 * ($v - 4.0 * $v * $v * $v)}
+}
+
+test iip3-1 {a known cubic gives its input IP3 from a two-tone run} -body {
+    # tones at 20 and 30 MHz, IM3 at 10 MHz; sampled 10 ps over 100 ns
+    set amplitude 0.01
+    lassign [synth [list [list $amplitude 20e6 0] [list $amplitude 30e6 0]] 10e-12 10000 cubic] times values
+    set fundamental [meas::mag [meas::dft_bin $times $values 20e6 0 100e-9]]
+    set im3 [meas::mag [meas::dft_bin $times $values 10e6 0 100e-9]]
+    # IP3 amplitude sqrt(4/3 * a1/a3) = sqrt(1/3) V peak, in dBm into 50 ohm
+    set pin [expr {10.0 * log10($amplitude * $amplitude / 100.0 / 1e-3)}]
+    set expected [expr {10.0 * log10((1.0 / 3.0) / 100.0 / 1e-3)}]
+    near [meas::iip3_dbm $pin $fundamental $im3] $expected 0.05
+} -result 1
+
+test iip3-2 {IM3 above the fundamental fails} -body {
+    meas::iip3_dbm -30 0.01 0.1
+} -returnCodes error -match glob -result {*not below*}
+
+test iip3-3 {the available power of a 100 ohm source} -body {
+    near [meas::available_dbm [expr {sqrt(8.0 * 100.0 * 1e-7)}] 100] -40 1e-9
+} -result 1
+
+# Reflection
+test s11-1 {a 150 ohm load on 100 ohm reads -13.98 dB in any phase frame} -body {
+    set pi [expr {acos(-1.0)}]
+    set current [list [expr {cos($pi / 6)}] [expr {sin($pi / 6)}]]
+    set voltage [meas::cmul $current {150.0 0.0}]
+    near [meas::s11_db $voltage $current 100] [expr {20 * log10(0.2)}] 1e-9
+} -result 1
+
+test s11-2 {50 and 200 ohm give the same mismatch} -body {
+    set low [meas::s11_db {50.0 0.0} {1.0 0.0} 100]
+    set high [meas::s11_db {200.0 0.0} {1.0 0.0} 100]
+    list [near $low [expr {20 * log10(1 / 3.0)}] 1e-9] [near $high $low 1e-9]
+} -result {1 1}
+
+test s11-3 {a reactive part counts} -body {
+    near [meas::s11_db {100.0 100.0} {1.0 0.0} 100] [expr {20 * log10(hypot(0, 100) / hypot(200, 100))}] 1e-9
+} -result 1
+
+# Phase margin
+proc two_pole {f} {
+    # 60 dB with poles at 1 kHz and 1 MHz
+    set z [meas::cdiv {1000.0 0.0} [meas::cmul [list 1.0 [expr {$f / 1e3}]] [list 1.0 [expr {$f / 1e6}]]]]
+    return $z
+}
+
+test pm-1 {a two-pole loop gives its analytic margin} -body {
+    set freqs {}
+    set gains {}
+    for {set i 0} {$i <= 800} {incr i} {
+        set f [expr {10.0 ** (1 + $i / 100.0)}]
+        lappend freqs $f
+        lappend gains [two_pole $f]
+    }
+    # unity crossing by bisection on the analytic magnitude
+    set low 1e3
+    set high 1e8
+    for {set k 0} {$k < 200} {incr k} {
+        set middle [expr {sqrt($low * $high)}]
+        if {[meas::mag [two_pole $middle]] > 1} {set low $middle} else {set high $middle}
+    }
+    set expected [expr {180.0 - (atan($low / 1e3) + atan($low / 1e6)) * 180.0 / acos(-1.0)}]
+    lassign [meas::phase_margin $freqs $gains] pm f_unity
+    list [near $pm $expected 0.2] [near [expr {$f_unity / $low}] 1.0 0.01]
+} -result {1 1}
+
+test pm-2 {an inverted loop gain (positive feedback) gives no margin} -body {
+    set freqs {}
+    set gains {}
+    for {set i 0} {$i <= 800} {incr i} {
+        set f [expr {10.0 ** (1 + $i / 100.0)}]
+        lappend freqs $f
+        lappend gains [meas::cmul {-1.0 0.0} [two_pole $f]]
+    }
+    lassign [meas::phase_margin $freqs $gains] pm
+    expr {$pm > 170 || $pm < 10}
+} -result 1
+
+test pm-3 {a loop gain below one at the start fails} -body {
+    meas::phase_margin {1e3 1e4} {{0.5 0.0} {0.1 0.0}}
+} -returnCodes error -match glob -result {*below one*}
+
+test pm-4 {a loop gain that never falls to one fails} -body {
+    meas::phase_margin {1e3 1e4} {{5.0 0.0} {4.0 -1.0}}
+} -returnCodes error -match glob -result {*never falls*}
+
+test pm-5 {a garbled sample fails} -body {
+    meas::phase_margin {1e3 x} {{5.0 0.0} {0.5 0.0}}
+} -returnCodes error -match glob -result {*garbled*}
+
+test loop-1 {voltage and current return ratios combine to the true loop gain} -body {
+    # Middlebrook: Tv = T(1 + Zs/Zl) + Zs/Zl and Ti = T(1 + Zl/Zs) + Zl/Zs
+    set true {12.0 -5.0}
+    set ratio {0.3 0.1}
+    set inverse [meas::cdiv {1.0 0.0} $ratio]
+    set tv [meas::cadd [meas::cmul $true [meas::cadd {1.0 0.0} $ratio]] $ratio]
+    set ti [meas::cadd [meas::cmul $true [meas::cadd {1.0 0.0} $inverse]] $inverse]
+    set t [meas::loop_gain $tv $ti]
+    list [near [lindex $t 0] 12.0 1e-9] [near [lindex $t 1] -5.0 1e-9]
+} -result {1 1}
+
+test gain-1 {gain at a frequency between samples} -body {
+    near [meas::gain_at {1e6 1e8} {{100.0 0.0} {1.0 0.0}} 1e7] 10.0 1e-9
+} -result 1
+
+# Worst of several
+test worst-1 {the lowest value wins in either order} -body {
+    list [meas::worst_min {a 61.0 b 52.5}] [meas::worst_min {b 52.5 a 61.0}]
+} -result {{52.5 b} {52.5 b}}
+
+test worst-2 {the highest value wins in either order} -body {
+    list [meas::worst_max {a 12.0 b 31.0}] [meas::worst_max {b 31.0 a 12.0}]
+} -result {{31.0 b} {31.0 b}}
+
+test worst-3 {a non-number fails} -body {
+    meas::worst_min {a 61.0 b nan}
+} -returnCodes error -match glob -result {*not a number*}
+
+# Noise
+test noise-1 {a resistive network reads its known noise figure} -body {
+    set folder [run_case [file join $cases resistive_nf.spice]]
+    set densities [meas::read_noise [file join $folder noise.txt]]
+    set total [dict get $densities onoise_spectrum]
+    set source [meas::noise_of $densities onoise_rs]
+    # F = (Rs + 2Rx)/Rs + (Rs + 2Rx)^2/(Rs RL)
+    set factor [expr {220.0 / 200.0 + 220.0 * 220.0 / (200.0 * 1000.0)}]
+    list [near [meas::nf_db $total $source 1.0] [expr {10 * log10($factor)}] 0.01] \
+        [near [meas::nf_db $total $source [expr {1 + 1 / 4.3}]] [expr {10 * log10($factor * (1 + 1 / 4.3))}] 0.01]
+} -result {1 1}
+
+test noise-2 {the noise floor of the load is 4kTR} -body {
+    set folder [run_case [file join $cases resistive_nf.spice]]
+    set densities [meas::read_noise [file join $folder noise.txt]]
+    # the load sees the 220 ohm of the rest of the loop in parallel
+    set kt [expr {1.380649e-23 * 300.15}]
+    set expected [expr {sqrt(4.0 * $kt * 1000.0) * 220.0 / 1220.0}]
+    near [expr {[meas::noise_of $densities onoise_rl] / $expected}] 1.0 0.01
+} -result 1
+
+test noise-3 {contributions that match a pattern add in power} -body {
+    meas::noise_of {onoise_a 3.0 onoise_b 4.0 onoise_c 100.0} {onoise_[ab]}
+} -result 5.0
+
+test noise-4 {a garbled noise listing fails} -body {
+    meas::read_noise [file join $cases noise_garbled.txt]
+} -returnCodes error -match glob -result {*unparsed*}
+
+test noise-5a {a NaN density fails} -setup {
+    set bad [makeFile "frequency = 1e7\nonoise_spectrum = nan\n" nan_noise.txt]
+} -body {
+    meas::read_noise $bad
+} -returnCodes error -match glob -result {*non-number*}
+
+test noise-5 {a listing without the total fails} -body {
+    meas::read_noise [file join $cases noise_no_total.txt]
+} -returnCodes error -match glob -result {*no onoise_spectrum*}
+
+test noise-6 {a missing listing fails} -body {
+    meas::read_noise [file join $cases no_such_noise.txt]
+} -returnCodes error -match glob -result {*cannot read*}
+
+test noise-7 {a pattern that matches nothing fails} -body {
+    meas::noise_of {onoise_a 3.0} onoise_rb*
+} -returnCodes error -match glob -result {*no noise contribution*}
+
+test noise-8 {cancellation reads the main over the combined level} -body {
+    list [near [meas::cancel_db 4e-9 1e-9] 12.04 0.01] [expr {[meas::cancel_db 1e-9 4e-9] < 0}]
+} -result {1 1}
+
+cleanupTests
