@@ -9,16 +9,22 @@ set window 50e-9
 set tone_dbm -40.0
 set edge 30e-12
 
+# the two-tone record: tones at LO+20 and LO+30 MHz, IM3 at LO+10 MHz, 100 ns window
+if {$mode eq "twotone"} {
+    set window 100e-9
+    set tone_dbm -30.0
+}
+
 bench::setup
 bench::progress "conversion bench at $bench::corner"
 
 # Find the code as the start-up trim would
-lassign [held::operating_point] rsw vg vcm
+lassign [held::reference] rsw rsw_held rsw_switching vg vcm
 lassign [held::search $rsw] code
 
-# Return the transient deck of rx at one LO frequency
-proc conv_deck {lo_freq code vg} {
-    global if_freq settle window tone_dbm edge
+# Return the transient deck of rx at one LO frequency, with a tone at each IF given
+proc conv_deck {lo_freq code vg ifs} {
+    global settle window tone_dbm edge
     set period [expr {1.0 / $lo_freq}]
     set width [expr {$period / 4.0 - $edge}]
     set emf [expr {sqrt(8.0 * 100.0 * 1e-3 * 10.0 ** ($tone_dbm / 10.0))}]
@@ -35,9 +41,14 @@ proc conv_deck {lo_freq code vg} {
         lappend lines "rlo$phase los$phase lo$phase 50"
     }
 
-    # floating 100 ohm source at LO + IF
-    lappend lines "vrf rfa rfb dc 0 sin(0 $emf [expr {$lo_freq + $if_freq}])"
-    lappend lines "rsp rfa rfs 50" "vsense rfs rfp dc 0" "rsn rfb rfn 50"
+    # floating 100 ohm source, one sine a tone in series
+    set node rfa
+    foreach if_tone $ifs {
+        set next rf[incr count]
+        lappend lines "vrf$count $node $next dc 0 sin(0 $emf [expr {$lo_freq + $if_tone}])"
+        set node $next
+    }
+    lappend lines "rsp $node rfs 50" "vsense rfs rfp dc 0" "rsn rfa rfn 50"
     foreach node {outip outin outqp outqn} {
         lappend lines "cload$node $node 0 0.5p"
     }
@@ -55,11 +66,11 @@ proc conv_deck {lo_freq code vg} {
     return [join $lines \n]
 }
 
-# Return the figures of one transient run as a dict
-proc conv_run {lo_freq code vg} {
-    global if_freq settle window
-    bench::progress "transient at [expr {$lo_freq / 1e9}] GHz LO, code $code"
-    bench::run conv [conv_deck $lo_freq $code $vg]
+# Return the waveforms of one transient run, as a dict of lists, and the window
+proc conv_waves {lo_freq code vg ifs} {
+    global settle window
+    bench::progress "transient at [expr {$lo_freq / 1e9}] GHz LO, code $code, tones at $ifs Hz"
+    bench::run conv [conv_deck $lo_freq $code $vg $ifs]
     set columns [meas::read_columns [file join $bench::dir conv.txt] 26]
     set times [lindex $columns 0]
     set names {rfp rfn iin outip outin outqp outqn g0 g1 g2 g3 vg idd}
@@ -70,6 +81,15 @@ proc conv_run {lo_freq code vg} {
         lassign $pair name plus minus
         set wave($name) [lmap a $wave($plus) b $wave($minus) {expr {$a - $b}}]
     }
+    set wave(time) $times
+    return [array get wave]
+}
+
+# Return the figures of one single-tone run as a dict
+proc conv_run {lo_freq code vg} {
+    global if_freq settle window
+    array set wave [conv_waves $lo_freq $code $vg [list $if_freq]]
+    set times $wave(time)
     set t0 $settle
     set t1 [expr {$settle + $window}]
     set rf_freq [expr {$lo_freq + $if_freq}]
@@ -94,6 +114,25 @@ proc conv_run {lo_freq code vg} {
     return $figures
 }
 
+# Return the input IP3 of the two-tone run from the I output
+proc twotone_run {code vg} {
+    global settle window tone_dbm
+    array set wave [conv_waves 1e9 $code $vg {20e6 30e6}]
+    set t0 $settle
+    set t1 [expr {$settle + $window}]
+    set fundamental [meas::mag [meas::dft_bin $wave(time) $wave(outi) 20e6 $t0 $t1]]
+    set other [meas::mag [meas::dft_bin $wave(time) $wave(outi) 30e6 $t0 $t1]]
+    set im3 [meas::mag [meas::dft_bin $wave(time) $wave(outi) 10e6 $t0 $t1]]
+    bench::progress "tones [format %.4g $fundamental] and [format %.4g $other] V, IM3 [format %.4g $im3] V at the I output"
+    return [meas::iip3_dbm $tone_dbm $fundamental $im3]
+}
+
+if {$mode eq "twotone"} {
+    bench::figure code $code %d
+    bench::figure iip3_transistor_dbm [twotone_run $code $vg]
+    return
+}
+
 set figures [conv_run 1e9 $code $vg]
 if {$mode eq "2g"} {
     set fast [conv_run 2e9 $code $vg]
@@ -105,5 +144,4 @@ if {$mode eq "2g"} {
     dict for {name value} $figures {
         bench::figure $name $value
     }
-    bench::figure rsw_held_ohm $rsw
 }

@@ -103,6 +103,46 @@ proc held::operating_point {} {
     return [list [meas::mean $resistance] [bench::logged $log v(vg)] $vcm]
 }
 
+# Return the switch resistance of a switching quad at 1 GHz, from the mean drop that a DC load
+# current leaves on a baseband node joined to VCM half of the time
+proc held::switching_rsw {vg vcm} {
+    variable coupling
+    set vdd $bench::vdd
+    set period 1e-9
+    set edge 30e-12
+    set width [expr {$period / 4.0 - $edge}]
+    set lines [list "switching mixer switch resistance" [bench::preamble]]
+    lappend lines \
+        "xmix rfp rfn g0 g1 g2 g3 bbip bbin bbqp bbqn 0 mixer" \
+        "xlo lo0 lo1 lo2 lo3 g0 g1 g2 g3 vgate vdd 0 lo_driver" \
+        "vdd vdd 0 dc $vdd" \
+        "vgate vgate 0 dc $vg" \
+        "vcm rfp 0 dc $vcm" \
+        "vshort rfp rfn dc 0" \
+        "ibb bbip 0 dc 1m"
+    for {set phase 0} {$phase < 4} {incr phase} {
+        set delay [expr {$phase * $period / 4.0}]
+        lappend lines "vlo$phase los$phase 0 pulse(0 $vdd $delay $edge $edge $width $period)" "rlo$phase los$phase lo$phase 50"
+        lappend lines ".ic v(g$phase)=[expr {$vg - 0.25 * $coupling * $vdd}]"
+    }
+    lappend lines \
+        ".options method=gear reltol=1e-4" ".control" "set num_threads=1" \
+        "tran 5p 100n 60n 20p" "linearize v(bbip)" \
+        "let rsw_switching = ($vcm - mean(v(bbip))) / 2m" "print rsw_switching" ".endc" ".end"
+    set log [bench::run switching_rsw [join $lines \n]]
+    return [bench::logged $log rsw_switching]
+}
+
+# Return {extra rsw_held rsw_switching vg vcm}: the series resistance per side that makes the
+# held receiver's source resistance 2(RS + RSW) with the switching RSW
+proc held::reference {} {
+    lassign [operating_point] rsw_held vg vcm
+    set rsw_switching [switching_rsw $vg $vcm]
+    set extra [expr {2.0 * $rsw_switching - $rsw_held}]
+    bench::progress "held switch [format %.2f $rsw_held] ohm, switching [format %.2f $rsw_switching] ohm, [format %.2f $extra] ohm added per side"
+    return [list $extra $rsw_held $rsw_switching $vg $vcm]
+}
+
 # Return the noise densities at an output of the held receiver for one code
 proc held::noise {name code rsw output} {
     variable if_freq

@@ -65,7 +65,7 @@ proc margin {code} {
 }
 
 # Find the held switch resistance and the code, as the other benches do
-lassign [held::operating_point] rsw vg vcm
+lassign [held::reference] rsw rsw_held rsw_switching vg vcm
 lassign [held::search $rsw] trimmed
 
 # Break each TIA of the I slice at its op-amp output

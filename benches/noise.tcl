@@ -5,9 +5,9 @@ source [file join [file dirname [file normalize [info script]]] held.tcl]
 bench::setup
 bench::progress "noise bench at $bench::corner"
 
-# Find the held switch resistance, then the code
-lassign [held::operating_point] rsw vg vcm
-bench::progress "held switch [format %.2f $rsw] ohm, VG [format %.3f $vg] V, output common mode [format %.3f $vcm] V"
+# Find the switch resistance, then the code
+lassign [held::reference] rsw rsw_held rsw_switching vg vcm
+bench::progress "VG [format %.3f $vg] V, output common mode [format %.3f $vcm] V"
 lassign [held::search $rsw] code residual
 
 # Read both outputs at the code found
@@ -67,7 +67,8 @@ bench::figure code $code %d
 bench::figure nf_dsb_db $nf
 bench::figure rb_cancel_db $cancel
 bench::figure noise_folding $held::fold
-bench::figure rsw_held_ohm $rsw
+bench::figure rsw_held_ohm $rsw_held
+bench::figure rsw_switching_ohm $rsw_switching
 bench::figure vg_v $vg
 for {set step 0} {$step < 16} {incr step} {
     bench::figure rf2_ohm_c$step [lindex $values $step]

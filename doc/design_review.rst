@@ -176,3 +176,57 @@ The port and start-up changes of C2 and C3 went to one more reviewer before desi
      - Each ramp runs to 20 µs after its end, the final value is the mean of the last 1 µs, and an empty
        window prints no figure, so the row fails
      - ``cm_settle``
+
+Review of the LNTA noise change
+-------------------------------
+
+The first transistor run gave a DSB NF of 7.1 dB at tt, with 41 % of the output noise from the LNTA
+degeneration resistors. The LNTA was therefore moved to about 2 mA and 22 mS per device, with RF2
+scaled down to keep Gm·RF2 = RF1/RES. This change went to a fresh reviewer before design work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 15 25 15
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R18
+     - At 22 mS and 2 mA a long-channel PMOS needs 1.8 mm of width at L = 1 µm, whose 5.4 pF loses 27 % of
+       Gm through a 20 pF coupling and adds 5.6 pF to each baseband node, so CF2 would have to be negative.
+     - Blocks gain and cancellation
+     - The LNTA keeps L ≤ 0.3 µm (its gates are AC-coupled with separate biases), each MIM is at least nine
+       times the gate capacitance, and CF2 counts the LNTA input in CN
+     - ``conv_gain``, ``rb_cancel``
+   * - R19
+     - Body effect and output resistance give Gm = 13.1 mS at tt and 11.7 mS at ss_hot, so an RF2 centred
+       on 15 mS sits 10 to 12 % low and spends half of the trim range.
+     - Risk to ``rb_cancel``
+     - RF2 is centred on the simulated Gm (about 850 Ω)
+     - ``noise`` prints the code found at each corner
+   * - R20
+     - At ss_cold the trim switches need about 160 µm at L = 1 µm, about 4.8 pF on the aux op-amp output at
+       full code.
+     - Risk to ``pm_aux`` at ss_cold
+     - L = 0.5 µm switches; the loop bench loads the aux TIA with the real array
+     - ``pm_aux`` at every code and corner
+   * - R21
+     - A switch at the op-amp output end sees the output swing, and its Ron doubles for +60 mV, so the trim
+       alone limits the receiver to an IIP3 near −2 dBm at ss_cold and code 15.
+     - Blocks ``iip3`` (hand estimate)
+     - The switches sit at the op-amp input end of each branch, at the virtual ground
+     - Not built yet: the transistor two-tone run and the model's IIP3 are in ``signoff/pending``
+   * - R22
+     - The slice now draws about 13 mW, above its 12.4 mW budget, and the other budgets were cut without a
+       reason.
+     - Budget bookkeeping
+     - The slice budget is 13.8 mW; the op-amp, LO and bias budgets stay as planned
+     - ``power``
+   * - R23
+     - Scaled from the first run, the NF comes to about 5.0 dB at tt and 5.2 dB at ss_hot, not the plan's
+       4 dB.
+     - Less margin for extraction
+     - The NF budget at tt is 5.0 dB, with at most 5.5 dB at every corner
+     - ``nf_dsb`` at every corner
