@@ -25,10 +25,10 @@ C {sg13g2_pr/rppd.sym} -400 100 0 0 {name=R2 w=0.5u l=195u model=rppd body=VSS s
 C {lab_pin.sym} -400 70 0 0 {name=l11 lab=VG}
 C {lab_pin.sym} -400 130 0 0 {name=l12 lab=VCM}
 T {100 kohm, sources the 3 uA that R11 takes from VCM} -370 80 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -100 -400 0 0 {name=R3 w=1u l=64u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -100 -400 0 0 {name=R3 w=1u l=52u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -100 -430 0 0 {name=l13 lab=VDD}
 C {lab_pin.sym} -100 -370 0 0 {name=l14 lab=NR}
-T {16.7 kohm for 45 uA at tt} -70 -420 0 0 0 0.2 0.2 {}
+T {13.6 kohm, 2 mA in each LNTA at tt} -70 -420 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -100 -300 0 0 {name=M3 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -80 -330 0 0 {name=l15 lab=NR}
 C {lab_pin.sym} -120 -300 0 0 {name=l16 lab=NR}
@@ -52,33 +52,33 @@ C {lab_pin.sym} 320 -480 0 0 {name=l27 lab=VDD}
 C {lab_pin.sym} 280 -450 0 0 {name=l28 lab=PR}
 C {lab_pin.sym} 320 -420 0 0 {name=l29 lab=VBN}
 C {lab_pin.sym} 320 -450 0 0 {name=l30 lab=VDD}
-T {copy of M5, feeds 45 uA} 350 -470 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -300 0 0 {name=M7 l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {copy of M5, feeds 50 uA} 350 -470 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -300 0 0 {name=M7 l=0.3u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -330 0 0 {name=l31 lab=VBN}
 C {lab_pin.sym} 280 -300 0 0 {name=l32 lab=VBN}
 C {lab_pin.sym} 320 -270 0 0 {name=l33 lab=RSN}
 C {lab_pin.sym} 320 -300 0 0 {name=l34 lab=VSS}
-T {LNTA M1 at 1/20} 350 -320 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 -200 0 0 {name=R4 w=0.5u l=9u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {LNTA M1 at 1/40} 350 -320 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 -200 0 0 {name=R4 w=0.5u l=6.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -230 0 0 {name=l35 lab=RSN}
 C {lab_pin.sym} 300 -170 0 0 {name=l36 lab=VSS}
-T {LNTA R3 at 1/20 width, 4.8 kohm} 330 -220 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 500 -500 0 0 {name=R5 w=0.5u l=8.3u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {LNTA R3 at 1/40 width, 3.7 kohm} 330 -220 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 500 -500 0 0 {name=R5 w=0.5u l=6.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 -530 0 0 {name=l37 lab=VDD}
 C {lab_pin.sym} 500 -470 0 0 {name=l38 lab=RSP}
-T {LNTA R4 at 1/20 width, 4.4 kohm} 530 -520 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -400 0 0 {name=M8 l=0.25u w=15u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {LNTA R4 at 1/40 width, 3.7 kohm} 530 -520 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -400 0 0 {name=M8 l=0.25u w=12.5u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -430 0 0 {name=l39 lab=RSP}
 C {lab_pin.sym} 480 -400 0 0 {name=l40 lab=VBP}
 C {lab_pin.sym} 520 -370 0 0 {name=l41 lab=VBP}
 C {lab_pin.sym} 520 -400 0 0 {name=l42 lab=VDD}
-T {LNTA M2 at 1/20} 550 -420 0 0 0 0.2 0.2 {}
+T {LNTA M2 at 1/40} 550 -420 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 -300 0 0 {name=M9 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -330 0 0 {name=l43 lab=VBP}
 C {lab_pin.sym} 480 -300 0 0 {name=l44 lab=NR}
 C {lab_pin.sym} 520 -270 0 0 {name=l45 lab=VSS}
 C {lab_pin.sym} 520 -300 0 0 {name=l46 lab=VSS}
-T {copy of M3, sinks 45 uA} 550 -320 0 0 0 0.2 0.2 {}
+T {copy of M3, sinks 50 uA} 550 -320 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 700 0 0 0 {name=R6 w=0.5u l=778u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 -30 0 0 {name=l47 lab=AUXIP}
 C {lab_pin.sym} 700 30 0 0 {name=l48 lab=AUXM}

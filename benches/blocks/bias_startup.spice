@@ -33,25 +33,25 @@ xlin bbin lin vbn vbp su vdd vss lnta
 xlqp bbqp lqp vbn vbp su vdd vss lnta
 xlqn bbqn lqn vbn vbp su vdd vss lnta
 
-* Aux TIAs stand in as ideal amplifiers with RF2 = 2.2 kohm, clipped to the supply, inputs at the VCM of
-* bias, because the transistor TIA cells were built at the same time.
+* Aux TIAs stand in as ideal amplifiers with RF2 = 900 ohm and CF2 = 0.37 pF, clipped to the supply,
+* inputs at the VCM of bias, because the transistor TIA cells were built at the same time.
 baip auxip 0 v = max(0, min(v(vdd), v(xbias.vcm) + 1000*(v(xbias.vcm) - v(lip))))
 bain auxin 0 v = max(0, min(v(vdd), v(xbias.vcm) + 1000*(v(xbias.vcm) - v(lin))))
 baqp auxqp 0 v = max(0, min(v(vdd), v(xbias.vcm) + 1000*(v(xbias.vcm) - v(lqp))))
 baqn auxqn 0 v = max(0, min(v(vdd), v(xbias.vcm) + 1000*(v(xbias.vcm) - v(lqn))))
-rfip auxip lip 2.2k
-rfin auxin lin 2.2k
-rfqp auxqp lqp 2.2k
-rfqn auxqn lqn 2.2k
-cfip auxip lip 0.18p
-cfin auxin lin 0.18p
-cfqp auxqp lqp 0.18p
-cfqn auxqn lqn 0.18p
+rfip auxip lip 900
+rfin auxin lin 900
+rfqp auxqp lqp 900
+rfqn auxqn lqn 900
+cfip auxip lip 0.37p
+cfin auxin lin 0.37p
+cfqp auxqp lqp 0.37p
+cfqn auxqn lqn 0.37p
 
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(su) v(vbp) v(vbn) v(vdd) v(auxip) v(xbias.vcm) v(xbias.rs)
+save v(su) v(vbp) v(vbn) v(vdd) v(auxip) v(xbias.vcm) v(xbias.rs) v(xlip.gn) v(xlip.gp)
 foreach ramp 100n 5u 50u
   echo "bias_startup: supply ramp of $ramp"
   alterparam tramp=$ramp
@@ -70,11 +70,18 @@ foreach ramp 100n 5u 50u
   let aux_worst = 0
   let vbp_error = abs(v(vbp) - v(vbp)[length(v(vbp)) - 1])
   meas tran vbp_error_1us find vbp_error at=$&t1
+
+  * gates against their bias lines while SU is still asserted
+  let gate_n_error = abs(v(xlip.gn) - v(vbn))
+  let gate_p_error = abs(v(xlip.gp) - v(vbp))
+  meas tran gate_n_error_1us find gate_n_error at=$&t1
+  meas tran gate_p_error_1us find gate_p_error at=$&t1
+  let gate_error_1us_mv = max(gate_n_error_1us, gate_p_error_1us)*1e3
   meas tran aux_worst_after max aux_error from=$&t1 to=$&tstop
   let aux_error_1us_mv = aux_error_1us*1e3
   let aux_worst_after_mv = aux_worst_after*1e3
   let vbp_error_1us_mv = vbp_error_1us*1e3
-  print su_release_after_ramp_us aux_error_1us_mv aux_worst_after_mv vbp_error_1us_mv
+  print su_release_after_ramp_us aux_error_1us_mv aux_worst_after_mv vbp_error_1us_mv gate_error_1us_mv
 end
 .endc
 .end

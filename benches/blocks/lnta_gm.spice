@@ -20,18 +20,19 @@ vsu su 0 0
 vsig src 0 dc {vcm} ac 1
 rsrc src in 120
 cn in 0 10p
+vsense in lnin 0
 
 * output held at VCM, as at the aux TIA input
-vout out 0 {vcm}
+vout out 0 dc {vcm} ac 0
 
-x1 in out vbn vbp su vdd vss lnta
+x1 lnin out vbn vbp su vdd vss lnta
 
 .control
 set num_threads=1
 echo "lnta_gm: finding VBN for the target NMOS current"
 alter vbp dc = 1.4
 dc vbn 0.3 1.2 1m
-meas dc vbn_op when i(vout)=-0.84m
+meas dc vbn_op when i(vout)=-2m
 alter vbn dc = $&vbn_op
 
 echo "lnta_gm: finding VBP for zero output current at VCM"
@@ -64,6 +65,18 @@ let kn = mag(v(x1.gn)/v(in))
 let kp = mag(v(x1.gp)/v(in))
 meas ac kn10 find kn at=10e6
 meas ac kp10 find kp at=10e6
+let cgate_n_pf = 20*(1/kn10 - 1)
+let cgate_p_pf = 20*(1/kp10 - 1)
+let cin = imag(i(vsense)/v(in))/(2*pi*frequency)*1e12
+meas ac cin_pf find cin at=10e6
+print kn10 kp10 cgate_n_pf cgate_p_pf cin_pf
+echo "lnta_gm: output admittance at 10 MHz, input source quiet"
+alter @vsig[acmag] = 0
+alter @vout[acmag] = 1
+ac lin 1 10e6 10e6
+let rout_kohm = 1e-3/real(-i(vout))
+let cout_pf = imag(-i(vout))/(2*pi*frequency)*1e12
+print rout_kohm cout_pf
 op
 print v(x1.sn) v(x1.sp) @n.x1.xm1.nsg13_lv_nmos[ids] @n.x1.xm2.nsg13_lv_pmos[ids]
 .endc

@@ -4,7 +4,8 @@
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .temp 27
-.param supply=1.2 vcm=0.54
+.param supply=1.2
+.param vcm={0.4533*supply}
 
 .include ../../build/netlist/rf2_trim.spice
 

@@ -13,7 +13,7 @@
 .subckt tia_aux_probed IN AMP OUT D0 D1 D2 D3 VDD VSS
 xamp IN AMP VDD VSS opamp3
 xrf2 IN OUT D0 D1 D2 D3 VDD VSS rf2_trim
-XCF2 OUT IN cap_cmim w=10.95e-6 l=10.95e-6 m=1
+XCF2 OUT IN cap_cmim w=15.7e-6 l=15.7e-6 m=1
 XCW1 IN VSS cparasitic C=15f
 XCW2 OUT VSS cparasitic C=30f
 .ends
@@ -28,9 +28,10 @@ vd2 d2 0 0
 vd3 d3 0 0
 
 * copy 1 takes the voltage injection, copy 2 the current injection
-rlnta in src 10k
+* LNTA output stand-in, from lnta_gm.spice at tt
+rlnta in src 1.5k
 csrc src 0 1
-clnta in 0 0.2p
+clnta in 0 0.9p
 xtia in amp out d0 d1 d2 d3 vdd vss tia_aux_probed
 vprobe out amp dc 0 ac 1
 xrc1 out cmb vss rppd w=2e-6 l=2.84e-6 m=1 b=0
@@ -38,9 +39,9 @@ ccmb cmb 0 0.5p
 xrc2 cmb other vss rppd w=2e-6 l=2.84e-6 m=1 b=0
 cother other 0 1
 
-rlnta2 in2 src2 10k
+rlnta2 in2 src2 1.5k
 csrc2 src2 0 1
-clnta2 in2 0 0.2p
+clnta2 in2 0 0.9p
 xtia2 in2 amp2 out2 d0 d1 d2 d3 vdd2 vss tia_aux_probed
 vprobe2 out2 amp2 dc 0
 iprobe2 0 amp2 dc 0 ac 1

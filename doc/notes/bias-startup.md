@@ -14,10 +14,15 @@ the ramp at tt (`benches/blocks/bias_startup.spice`). Doubling the pull-up width
 
 | corner | release after 100 ns ramp | after 5 us | after 50 us | aux CM error 1 us after 100 ns ramp |
 |---|---|---|---|---|
-| tt | 7.7 us | 7.3 us | 5.5 us | 1.5 mV |
-| ss_cold | 18.0 us | 17.6 us | 16.0 us | 17.2 mV |
-| ff_cold | 3.4 us | 3.1 us | 1.8 us | 0.4 mV |
+| tt | 6.7 us | 6.2 us | 4.4 us | 0.9 mV |
+| ss_cold | 15.3 us | 15.0 us | 13.4 us | 4.6 mV |
+| ff_cold | 3.0 us | 2.7 us | 1.4 us | 0.5 mV |
 
-At ss_cold the release comes late and VBP is still 41 mV from its final value 1 us after the fast ramp,
+These figures are for the 2 mA LNTA with 20 pF gate couplings and the bias replica at 1/40. While SU
+is asserted, every LNTA gate is within 4 mV of its bias line 1 us after the fast ramp at ss_cold
+(`gate_error_1us_mv`). At the release the switch charge moves the aux common mode by up to 7 mV (tt) and
+10 mV (ff_cold), which settles with the gate time constant.
+
+At ss_cold the release comes late and VBP is still 39 mV from its final value 1 us after the fast ramp,
 because the reference current is lower there. The aux TIAs in this bench are ideal amplifiers with
-RF2 = 2.2 kohm, so the CM error must be checked again in the receiver `startup` bench.
+RF2 = 900 ohm and CF2 = 0.37 pF, so the CM error must be checked again in the receiver `startup` bench.

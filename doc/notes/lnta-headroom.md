@@ -24,3 +24,10 @@ reduced to about 0.85 mA.
 | ss_cold | 0.75 V | 0.26 V | 5.04 mS | 2.74, 2.80 |
 
 Note that `bias` sets a lower current at ss_cold (0.58 mA), where VBP is 0.36 V.
+
+## Headroom of the 2 mA inverter
+
+The sizes above were replaced when the LNTA was moved to 2 mA for noise (`lnta-noise.md`). The source
+drops are now near 0.18 V, so VBP stays at 0.35 V and VBN at 0.65 V at ss_cold, and the NMOS keeps
+0.36 V of VDS against 0.13 V of Vdsat there (`benches/blocks/bias_loop.spice`). Short channels
+(0.3 um and 0.25 um) hold the widths to 200 um and 500 um.
