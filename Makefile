@@ -34,7 +34,7 @@ RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 all: typical
 typical: netlist
 	@for bench in conv noise loop startup; do \
-		signoff sim signoff/tiara.toml $$bench --corner tt || exit 1; \
+		signoff sim signoff/tiara.toml $$bench --corner tt --samples 0 || exit 1; \
 	done
 
 # Measurement tests, then every sign-off configuration
@@ -46,3 +46,8 @@ test: netlist
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
+
+# Recorded transistor two-tone run at typical (too long for CI)
+.PHONY: twotone
+twotone: netlist
+	signoff sim signoff/tiara.toml twotone --corner tt

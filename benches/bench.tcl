@@ -112,24 +112,19 @@ proc bench::logged {log name} {
     return $value
 }
 
+# Return the levels of D0 to D3 for a code
+proc bench::code_levels {code} {
+    return [lmap bit {0 1 2 3} {expr {($code >> $bit) & 1 ? $bench::vdd : 0}}]
+}
+
 # Return the deck lines of the code sources D0 to D3
 proc bench::code_sources {code} {
-    set lines {}
-    for {set bit 0} {$bit < 4} {incr bit} {
-        set level [expr {($code >> $bit) & 1 ? $bench::vdd : 0}]
-        lappend lines "vd$bit d$bit 0 dc $level"
-    }
-    return [join $lines \n]
+    return [join [lmap bit {0 1 2 3} level [code_levels $code] {string cat "vd$bit d$bit 0 dc $level"}] \n]
 }
 
 # Return the ngspice commands that set the code sources to a code
 proc bench::code_alters {code} {
-    set lines {}
-    for {set bit 0} {$bit < 4} {incr bit} {
-        set level [expr {($code >> $bit) & 1 ? $bench::vdd : 0}]
-        lappend lines "alter vd$bit dc=$level"
-    }
-    return [join $lines \n]
+    return [join [lmap bit {0 1 2 3} level [code_levels $code] {string cat "alter vd$bit dc=$level"}] \n]
 }
 
 # Return the text of one subcircuit definition

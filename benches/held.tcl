@@ -7,6 +7,7 @@ namespace eval held {
     variable coupling 0.9
     variable if_freq 10e6
     variable fold [expr {1.0 + 1.0 / 4.3}]
+    variable outputs {outip outin outqp outqn xrx.mainip xrx.mainin xrx.mainqp xrx.mainqn xrx.auxip xrx.auxin xrx.auxqp xrx.auxqn}
 }
 
 # Return the deck of rx_core with G0 held on and G1 to G3 held off
@@ -79,14 +80,19 @@ proc held::names {} {
     return [list $switches $resistors]
 }
 
-# Return {rsw vg vcm} from an operating point of the held receiver
+# Return {rsw vg vcm offset} from an operating point of the held receiver, where offset is the
+# largest distance of a TIA or combined output from the VCM of bias
 proc held::operating_point {} {
+    variable outputs
     lassign [names] switches
     set prints {}
     foreach switch $switches {
         lappend prints "print @$switch\[gds\]"
     }
-    set body [join [list "op" "print v(vg)" "print v(xrx.su)" "print v(outip)" "print v(outin)" {*}$prints] \n]
+    foreach node [concat $outputs xrx.xbias.vcm] {
+        lappend prints "print v($node)"
+    }
+    set body [join [list "op" "print v(vg)" "print v(xrx.su)" {*}$prints] \n]
     set log [bench::run held_op [deck "held receiver operating point" 8 10 $body]]
 
     # the start-up switches short the LNTA gates, so SU must be released here
@@ -100,7 +106,14 @@ proc held::operating_point {} {
         lappend resistance [expr {1.0 / [bench::logged $log "@$switch\[gds\]"]}]
     }
     set vcm [expr {([bench::logged $log v(outip)] + [bench::logged $log v(outin)]) / 2.0}]
-    return [list [meas::mean $resistance] [bench::logged $log v(vg)] $vcm]
+    set reference [bench::logged $log v(xrx.xbias.vcm)]
+    set offsets {}
+    foreach node $outputs {
+        dict set offsets $node [expr {abs([bench::logged $log v($node)] - $reference) * 1e3}]
+    }
+    lassign [meas::worst_max $offsets] offset where
+    bench::progress "outputs against VCM [format %.3f $reference] V: largest [format %.1f $offset] mV at $where"
+    return [list [meas::mean $resistance] [bench::logged $log v(vg)] $vcm $offset]
 }
 
 # Return the switch resistance of a switching quad at 1 GHz, from the mean drop that a DC load
@@ -133,14 +146,14 @@ proc held::switching_rsw {vg vcm} {
     return [bench::logged $log rsw_switching]
 }
 
-# Return {extra rsw_held rsw_switching vg vcm}: the series resistance per side that makes the
-# held receiver's source resistance 2(RS + RSW) with the switching RSW
+# Return {extra rsw_held rsw_switching vg vcm offset}: the series resistance per side that makes
+# the held receiver's source resistance 2(RS + RSW) with the switching RSW
 proc held::reference {} {
-    lassign [operating_point] rsw_held vg vcm
+    lassign [operating_point] rsw_held vg vcm offset
     set rsw_switching [switching_rsw $vg $vcm]
     set extra [expr {2.0 * $rsw_switching - $rsw_held}]
     bench::progress "held switch [format %.2f $rsw_held] ohm, switching [format %.2f $rsw_switching] ohm, [format %.2f $extra] ohm added per side"
-    return [list $extra $rsw_held $rsw_switching $vg $vcm]
+    return [list $extra $rsw_held $rsw_switching $vg $vcm $offset]
 }
 
 # Return the noise densities at an output of the held receiver for one code

@@ -6,7 +6,7 @@ bench::setup
 bench::progress "noise bench at $bench::corner"
 
 # Find the switch resistance, then the code
-lassign [held::reference] rsw rsw_held rsw_switching vg vcm
+lassign [held::reference] rsw rsw_held rsw_switching vg vcm offset
 bench::progress "VG [format %.3f $vg] V, output common mode [format %.3f $vcm] V"
 lassign [held::search $rsw] code residual
 
@@ -70,6 +70,7 @@ bench::figure noise_folding $held::fold
 bench::figure rsw_held_ohm $rsw_held
 bench::figure rsw_switching_ohm $rsw_switching
 bench::figure vg_v $vg
+bench::figure out_vcm_offset_mv $offset
 for {set step 0} {$step < 16} {incr step} {
     bench::figure rf2_ohm_c$step [lindex $values $step]
 }

@@ -7,31 +7,17 @@ xslice_i BBIP BBIN OUTIP OUTIN MAINIP MAININ AUXIP AUXIN D0 D1 D2 D3 VBN VBP SU 
 xslice_q BBQP BBQN OUTQP OUTQN MAINQP MAINQN AUXQP AUXQN D0 D1 D2 D3 VBN VBP SU VDD VSS slice
 xbias VBN VBP VG SU AUXIP AUXIN AUXQP AUXQN VDD VSS bias
 
+* The bias lines, aux sense lines and LO gate nets carry their wire estimates inside bias and lo_driver.
+
 * baseband routes from the mixer to each slice, 150 um of Metal3 at 0.2 fF/um
 xwire_bbip BBIP VSS cparasitic c=30f
 xwire_bbin BBIN VSS cparasitic c=30f
 xwire_bbqp BBQP VSS cparasitic c=30f
 xwire_bbqn BBQN VSS cparasitic c=30f
-
-* bias lines across both slices, 400 um at 0.2 fF/um
-xwire_vbn VBN VSS cparasitic c=80f
-xwire_vbp VBP VSS cparasitic c=80f
-
-* aux sense lines from both slices to bias, 300 um at 0.2 fF/um
-xwire_auxip AUXIP VSS cparasitic c=60f
-xwire_auxin AUXIN VSS cparasitic c=60f
-xwire_auxqp AUXQP VSS cparasitic c=60f
-xwire_auxqn AUXQN VSS cparasitic c=60f
 .ends rx_core
 
 * Receiver
 .subckt rx RFP RFN LO0 LO1 LO2 LO3 OUTIP OUTIN OUTQP OUTQN D0 D1 D2 D3 VDD VSS
 xcore RFP RFN G0 G1 G2 G3 OUTIP OUTIN OUTQP OUTQN D0 D1 D2 D3 VG VDD VSS rx_core
 xlo LO0 LO1 LO2 LO3 G0 G1 G2 G3 VG VDD VSS lo_driver
-
-* LO gate routes from the drivers to the quads, 100 um at 0.2 fF/um
-xwire_g0 G0 VSS cparasitic c=20f
-xwire_g1 G1 VSS cparasitic c=20f
-xwire_g2 G2 VSS cparasitic c=20f
-xwire_g3 G3 VSS cparasitic c=20f
 .ends rx
