@@ -52,6 +52,10 @@ proc held::deck {title code rsw body {core rx_core} {extra {}}} {
 
 # Return the instance paths of the held G0 switches and of the I slice's RB resistors
 proc held::names {} {
+    variable names
+    if {[info exists names]} {
+        return $names
+    }
     set text [bench::read_file [bench::env SIGNOFF_NETLIST]]
 
     set gate [lindex [bench::ports_of $text mixer] 2]
@@ -77,7 +81,8 @@ proc held::names {} {
     if {[llength $resistors] == 0} {
         error "held: no rppd of tia_main touches its input $input"
     }
-    return [list $switches $resistors]
+    set names [list $switches $resistors]
+    return $names
 }
 
 # Return {rsw vg vcm offset} from an operating point of the held receiver, where offset is the
@@ -170,7 +175,6 @@ proc held::noise {name code rsw output} {
 # Return the RB noise density of the I slice in a noise listing
 proc held::rb_noise {densities} {
     lassign [names] switches resistors
-    set patterns {}
     set total 0.0
     foreach side {xmain_p xmain_n} {
         foreach resistor $resistors {
