@@ -7,7 +7,6 @@ set if_freq 20e6
 set settle 150e-9
 set window 50e-9
 set tone_dbm -40.0
-set edge 30e-12
 
 # the two-tone record: tones at LO+20 and LO+30 MHz, IM3 at LO+10 MHz, 100 ns window
 if {$mode eq "twotone"} {
@@ -24,9 +23,7 @@ lassign [held::search $rsw] code
 
 # Return the transient deck of rx at one LO frequency, with a tone at each IF given
 proc conv_deck {lo_freq code vg ifs} {
-    global settle window tone_dbm edge
-    set period [expr {1.0 / $lo_freq}]
-    set width [expr {$period / 4.0 - $edge}]
+    global settle window tone_dbm
     set emf [expr {sqrt(8.0 * 100.0 * 1e-3 * 10.0 ** ($tone_dbm / 10.0))}]
     set vdd $bench::vdd
 
@@ -34,12 +31,8 @@ proc conv_deck {lo_freq code vg ifs} {
     lappend lines "xrx rfp rfn lo0 lo1 lo2 lo3 outip outin outqp outqn d0 d1 d2 d3 vdd 0 rx"
     lappend lines "vdd vdd 0 dc $vdd" [bench::code_sources $code]
 
-    # four 25 % LO phases from 50 ohm sources, LOk in the k-th quarter
-    for {set phase 0} {$phase < 4} {incr phase} {
-        set delay [expr {$phase * $period / 4.0}]
-        lappend lines "vlo$phase los$phase 0 pulse(0 $vdd $delay $edge $edge $width $period)"
-        lappend lines "rlo$phase los$phase lo$phase 50"
-    }
+    # four 25 % LO phases, gates started at their switching average
+    lappend lines {*}[held::lo_lines [expr {1.0 / $lo_freq}] xrx.g $vg]
 
     # floating 100 ohm source, one sine a tone in series
     set node rfa
@@ -53,12 +46,6 @@ proc conv_deck {lo_freq code vg ifs} {
         lappend lines "cload$node $node 0 0.5p"
     }
 
-    # start the gate couplings at their switching average
-    set start [expr {$vg - 0.25 * $held::coupling * $vdd}]
-    foreach gate {g0 g1 g2 g3} {
-        lappend lines ".ic v(xrx.$gate)=$start"
-    }
-
     lappend lines ".options method=gear reltol=1e-4" ".control" "set num_threads=1"
     lappend lines "tran 5p [expr {$settle + $window}] $settle" "linearize"
     lappend lines "wrdata conv.txt v(rfp) v(rfn) i(vsense) v(outip) v(outin) v(outqp) v(outqn) v(xrx.g0) v(xrx.g1) v(xrx.g2) v(xrx.g3) v(xrx.vg) i(vdd)"
@@ -66,9 +53,8 @@ proc conv_deck {lo_freq code vg ifs} {
     return [join $lines \n]
 }
 
-# Return the waveforms of one transient run, as a dict of lists, and the window
+# Return the waveforms of one transient run, as a dict of lists
 proc conv_waves {lo_freq code vg ifs} {
-    global settle window
     bench::progress "transient at [expr {$lo_freq / 1e9}] GHz LO, code $code, tones at $ifs Hz"
     bench::run conv [conv_deck $lo_freq $code $vg $ifs]
     set columns [meas::read_columns [file join $bench::dir conv.txt] 26]

@@ -7,6 +7,7 @@ namespace eval held {
     variable coupling 0.9
     variable if_freq 10e6
     variable fold [expr {1.0 + 1.0 / 4.3}]
+    variable edge 30e-12
     variable outputs {outip outin outqp outqn xrx.mainip xrx.mainin xrx.mainqp xrx.mainqn xrx.auxip xrx.auxin xrx.auxqp xrx.auxqn}
 }
 
@@ -121,14 +122,29 @@ proc held::operating_point {} {
     return [list [meas::mean $resistance] [bench::logged $log v(vg)] $vcm $offset]
 }
 
+# Return the deck lines of the four 25 % LO phases from 50 ohm sources, LOk in the k-th quarter, with
+# each gate (named prefix0 to prefix3) started at its switching average
+proc held::lo_lines {period prefix vg} {
+    variable coupling
+    variable edge
+    set vdd $bench::vdd
+    set width [expr {$period / 4.0 - $edge}]
+    set start [expr {$vg - 0.25 * $coupling * $vdd}]
+    set lines {}
+    for {set phase 0} {$phase < 4} {incr phase} {
+        set delay [expr {$phase * $period / 4.0}]
+        lappend lines \
+            "vlo$phase los$phase 0 pulse(0 $vdd $delay $edge $edge $width $period)" \
+            "rlo$phase los$phase lo$phase 50" \
+            ".ic v($prefix$phase)=$start"
+    }
+    return $lines
+}
+
 # Return the switch resistance of a switching quad at 1 GHz, from the mean drop that a DC load
 # current leaves on a baseband node joined to VCM half of the time
 proc held::switching_rsw {vg vcm} {
-    variable coupling
     set vdd $bench::vdd
-    set period 1e-9
-    set edge 30e-12
-    set width [expr {$period / 4.0 - $edge}]
     set lines [list "switching mixer switch resistance" [bench::preamble]]
     lappend lines \
         "xmix rfp rfn g0 g1 g2 g3 bbip bbin bbqp bbqn 0 mixer" \
@@ -137,12 +153,8 @@ proc held::switching_rsw {vg vcm} {
         "vgate vgate 0 dc $vg" \
         "vcm rfp 0 dc $vcm" \
         "vshort rfp rfn dc 0" \
-        "ibb bbip 0 dc 1m"
-    for {set phase 0} {$phase < 4} {incr phase} {
-        set delay [expr {$phase * $period / 4.0}]
-        lappend lines "vlo$phase los$phase 0 pulse(0 $vdd $delay $edge $edge $width $period)" "rlo$phase los$phase lo$phase 50"
-        lappend lines ".ic v(g$phase)=[expr {$vg - 0.25 * $coupling * $vdd}]"
-    }
+        "ibb bbip 0 dc 1m" \
+        {*}[lo_lines 1e-9 g $vg]
     lappend lines \
         ".options method=gear reltol=1e-4" ".control" "set num_threads=1" \
         "tran 5p 100n 60n 20p" "linearize v(bbip)" \
