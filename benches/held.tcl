@@ -33,9 +33,9 @@ proc held::deck {title code rsw body {core rx_core} {extra {}}} {
         "rg1 g1h g1 1k noisy=0" \
         "rg2 g2h g2 1k noisy=0" \
         "rg3 g3h g3 1k noisy=0" \
-        "* floating 4RS reference with one extra RSW per side" \
+        "* floating 4RS reference at 290 K with one extra RSW per side" \
         "rswp rfp sp $rsw" \
-        "rsrc sp sq 200" \
+        [meas::reference_resistor rsrc sp sq 200 [bench::env SIGNOFF_TEMP]] \
         "vin sq sr dc 0 ac 1" \
         "rswn sr rfn $rsw" \
         "* output loads" \

@@ -47,6 +47,15 @@ proc meas::noise_of {densities pattern} {
     return [expr {sqrt($sum)}]
 }
 
+# Return the SPICE line of a noise-figure reference resistor that makes its noise at 290 K
+#   ngspice's resistor noise follows the circuit temperature, so dtemp moves this one to 16.85 C
+proc meas::reference_resistor {name plus minus ohms temp} {
+    if {![finite $temp] || ![finite $ohms] || $ohms <= 0} {
+        error "meas: reference $name needs a temperature and a positive resistance (got '$temp', '$ohms')"
+    }
+    return [format "%s %s %s %s dtemp=%.4g" $name $plus $minus $ohms [expr {16.85 - $temp}]]
+}
+
 # Return the DSB noise figure in dB from output densities and the folding factor
 proc meas::nf_db {total source fold} {
     if {$source <= 0 || $total <= 0} {

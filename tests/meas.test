@@ -228,6 +228,38 @@ test noise-1 {a resistive network reads its known noise figure} -body {
         [near [meas::nf_db $total $source [expr {1 + 1 / 4.3}]] [expr {10 * log10($factor * (1 + 1 / 4.3))}] 0.01]
 } -result {1 1}
 
+# Run the resistive network at one temperature with its reference from meas::reference_resistor
+proc run_reference_case {temp} {
+    set handle [open [file join $::cases resistive_nf_temp.spice] r]
+    set text [read $handle]
+    close $handle
+    set text [string map [list @TEMP@ $temp @REFERENCE@ [meas::reference_resistor rs a p 200 $temp]] $text]
+    set deck [makeFile $text resistive_nf_[string map {- m} $temp].spice]
+    return [meas::read_noise [file join [run_case $deck] noise.txt]]
+}
+
+# F of the network at 300.15 K against a 200 ohm reference at 290 K
+proc reference_case_nf {} {
+    set excess [expr {220.0 / 200.0 + 220.0 * 220.0 / (200.0 * 1000.0) - 1.0}]
+    return [expr {10 * log10(1.0 + $excess * 300.15 / 290.0)}]
+}
+
+foreach temp {27 85 -40} {
+    test noise-temp-$temp "the reference makes 290 K noise at $temp C, so the figure stays put" -body {
+        set densities [run_reference_case $temp]
+        set total [dict get $densities onoise_spectrum]
+        set source [meas::noise_of $densities onoise_rs]
+        # reference noise at the output: 4kTR at 290 K, divided by 220 + 1000 against 1000
+        set expected [expr {sqrt(4.0 * 1.380649e-23 * 290.0 * 200.0) * 1000.0 / 1220.0}]
+        list [near [expr {$source / $expected}] 1.0 0.005] \
+            [near [meas::nf_db $total $source 1.0] [reference_case_nf] 0.01]
+    } -result {1 1}
+}
+
+test noise-temp-4 {a reference without a temperature fails} -body {
+    meas::reference_resistor rs a p 200 ""
+} -returnCodes error -match glob -result {*temperature*}
+
 test noise-2 {the noise floor of the load is 4kTR} -body {
     set folder [run_case [file join $cases resistive_nf.spice]]
     set densities [meas::read_noise [file join $folder noise.txt]]
