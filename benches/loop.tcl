@@ -43,7 +43,7 @@ proc node_path {netlist model tia node} {
     return "xrx.xslice_i.$net"
 }
 
-# Return {pm_deg f_unity gain_30m} from the two injection runs of one code
+# Return {pm_deg f_unity gain_30m inband_deg f_inband} from the two injection runs of one code
 proc margin {code} {
     set tv [meas::read_columns [file join $bench::dir tv_$code.txt] 9]
     set ti [meas::read_columns [file join $bench::dir ti_$code.txt] 9]
@@ -61,7 +61,8 @@ proc margin {code} {
         lappend amplifier [meas::cdiv [list $ar $ai] [list $xr $xi]]
     }
     lassign [meas::phase_margin $freqs $gains] pm f_unity
-    return [list $pm $f_unity [meas::db20 [meas::gain_at $freqs $amplifier 30e6]]]
+    lassign [meas::inband_margin $freqs $gains] inband f_inband
+    return [list $pm $f_unity [meas::db20 [meas::gain_at $freqs $amplifier 30e6]] $inband $f_inband]
 }
 
 # Find the held switch resistance and the code, as the other benches do
@@ -89,9 +90,9 @@ foreach {tia model codes} [list \
     bench::progress "breaking $tia at its op-amp output ($amplifier), [llength $codes] code(s)"
     bench::run loop_$tia [held::deck "loop gain of $tia" $trimmed $rsw $body rx_core_tian [join $extra \n]]
     foreach code $codes {
-        lassign [margin $code] pm f_unity gain
-        bench::progress "$tia code $code: margin [format %.1f $pm] deg at [format %.3g $f_unity] Hz, op-amp [format %.1f $gain] dB at 30 MHz"
-        dict set results $tia/$code [list $pm $f_unity $gain]
+        lassign [margin $code] pm f_unity gain inband f_inband
+        bench::progress "$tia code $code: margin [format %.1f $pm] deg at [format %.3g $f_unity] Hz, least in band [format %.1f $inband] deg at [format %.3g $f_inband] Hz, op-amp [format %.1f $gain] dB at 30 MHz"
+        dict set results $tia/$code [list $pm $f_unity $gain $inband]
     }
 }
 
@@ -112,8 +113,10 @@ bench::progress "common-mode loop: margin [format %.1f $pm_cm] deg at [format %.
 set main {}
 set aux {}
 set gain {}
+set band {}
 dict for {key value} $results {
-    lassign $value pm f_unity amplifier
+    lassign $value pm f_unity amplifier inband
+    dict set band $key $inband
     if {[string match xmain* $key]} {
         dict set main $key $pm
     } else {
@@ -124,10 +127,12 @@ dict for {key value} $results {
 lassign [meas::worst_min $main] pm_main where_main
 lassign [meas::worst_min $aux] pm_aux where_aux
 lassign [meas::worst_min $gain] gain_min where_gain
-bench::progress "worst main loop $where_main, worst aux loop $where_aux, lowest op-amp gain $where_gain"
+lassign [meas::worst_min $band] band_min where_band
+bench::progress "worst main loop $where_main, worst aux loop $where_aux, least in-band margin $where_band, lowest op-amp gain $where_gain"
 
 bench::figure pm_main_deg $pm_main
 bench::figure pm_aux_deg $pm_aux
 bench::figure pm_cm_deg $pm_cm
+bench::figure inband_margin_deg $band_min
 bench::figure opamp_gain_30m_db $gain_min
 bench::figure code $trimmed %d

@@ -11,22 +11,20 @@ proc meas::loop_gain {tv ti} {
     return [cdiv $num $den]
 }
 
-# Return {pm_deg f_unity} from loop gain samples, frequency ascending
-proc meas::phase_margin {freqs gains} {
-    variable pi
+# Return the unwrapped loop-gain phases in degrees, checking the samples on the way
+proc meas::unwrapped_phases {freqs gains} {
     if {[llength $freqs] != [llength $gains] || [llength $freqs] < 2} {
         error "meas: phase margin needs matching frequency and gain lists"
     }
+    set phases {}
     set previous_f ""
-    set unwrapped 0.0
     foreach f $freqs gain $gains {
         if {![finite $f] || [llength $gain] != 2 || ![finite [lindex $gain 0]] || ![finite [lindex $gain 1]]} {
             error "meas: garbled loop gain sample at '$f'"
         }
-        set magnitude [mag $gain]
         set phase [phase_deg $gain]
         if {$previous_f eq ""} {
-            if {$magnitude <= 1.0} {
+            if {[mag $gain] <= 1.0} {
                 error "meas: loop gain is below one at the lowest frequency $f Hz"
             }
             set unwrapped $phase
@@ -35,24 +33,50 @@ proc meas::phase_margin {freqs gains} {
                 error "meas: frequencies are not ascending at $f Hz"
             }
             set unwrapped [expr {$unwrapped + [wrap_deg [expr {$phase - $previous_phase}]]}]
-            if {$magnitude <= 1.0} {
-                # interpolate in log frequency and log magnitude
-                set x0 [expr {log($previous_f)}]
-                set x1 [expr {log($f)}]
-                set y0 [expr {log($previous_magnitude)}]
-                set y1 [expr {log($magnitude)}]
-                set share [expr {$y0 == $y1 ? 0.0 : $y0 / ($y0 - $y1)}]
-                set f_unity [expr {exp($x0 + $share * ($x1 - $x0))}]
-                set phase_unity [expr {$previous_unwrapped + $share * ($unwrapped - $previous_unwrapped)}]
-                return [list [expr {180.0 + $phase_unity}] $f_unity]
-            }
         }
+        lappend phases $unwrapped
         set previous_f $f
         set previous_phase $phase
+    }
+    return $phases
+}
+
+# Return {pm_deg f_unity} from loop gain samples, frequency ascending
+proc meas::phase_margin {freqs gains} {
+    set phases [unwrapped_phases $freqs $gains]
+    set previous_f ""
+    foreach f $freqs gain $gains unwrapped $phases {
+        set magnitude [mag $gain]
+        if {$previous_f ne "" && $magnitude <= 1.0} {
+            # interpolate in log frequency and log magnitude
+            set x0 [expr {log($previous_f)}]
+            set x1 [expr {log($f)}]
+            set y0 [expr {log($previous_magnitude)}]
+            set y1 [expr {log($magnitude)}]
+            set share [expr {$y0 == $y1 ? 0.0 : $y0 / ($y0 - $y1)}]
+            set f_unity [expr {exp($x0 + $share * ($x1 - $x0))}]
+            set phase_unity [expr {$previous_unwrapped + $share * ($unwrapped - $previous_unwrapped)}]
+            return [list [expr {180.0 + $phase_unity}] $f_unity]
+        }
+        set previous_f $f
         set previous_magnitude $magnitude
         set previous_unwrapped $unwrapped
     }
     error "meas: loop gain never falls to one up to $previous_f Hz"
+}
+
+# Return {margin_deg f} of the least 180 + phase wherever the loop gain exceeds one, so that a phase
+# dip inside the band is seen; the first unity crossing counts too
+proc meas::inband_margin {freqs gains} {
+    lassign [phase_margin $freqs $gains] least where
+    foreach f $freqs gain $gains unwrapped [unwrapped_phases $freqs $gains] {
+        set margin [expr {180.0 + $unwrapped}]
+        if {[mag $gain] > 1.0 && $margin < $least} {
+            set least $margin
+            set where $f
+        }
+    }
+    return [list $least $where]
 }
 
 # Return the gain magnitude at one frequency, interpolated in log frequency

@@ -188,6 +188,45 @@ test pm-5 {a garbled sample fails} -body {
     meas::phase_margin {1e3 x} {{5.0 0.0} {0.5 0.0}}
 } -returnCodes error -match glob -result {*garbled*}
 
+# A loop of 100 dB with a pole at 1 kHz and a pole-zero doublet at 100 kHz and 1 MHz
+proc doublet {f} {
+    set main [meas::cdiv {1e5 0.0} [list 1.0 [expr {$f / 1e3}]]]
+    return [meas::cmul $main [meas::cdiv [list 1.0 [expr {$f / 1e6}]] [list 1.0 [expr {$f / 1e5}]]]]
+}
+
+test inband-1 {a phase dip inside the band sets the in-band margin, not the crossing} -body {
+    set freqs {}
+    set gains {}
+    for {set i 0} {$i <= 800} {incr i} {
+        set f [expr {10.0 ** (1 + $i / 100.0)}]
+        lappend freqs $f
+        lappend gains [doublet $f]
+    }
+    # the doublet lags most at 316 kHz, by atan(sqrt 10) - atan(1/sqrt 10) = 54.9 deg, with |T| near 100;
+    # the crossing near 10 MHz keeps about 85 deg
+    set dip [expr {90.0 - atan(316.2) * 180.0 / acos(-1.0) + 90.0 - 54.9}]
+    lassign [meas::inband_margin $freqs $gains] margin where
+    lassign [meas::phase_margin $freqs $gains] pm
+    list [near $margin $dip 0.1] [near [expr {$where / 3.162e5}] 1.0 0.03] [expr {$pm > 80}]
+} -result {1 1 1}
+
+test inband-2 {without a dip the in-band margin is the phase margin} -body {
+    set freqs {}
+    set gains {}
+    for {set i 0} {$i <= 800} {incr i} {
+        set f [expr {10.0 ** (1 + $i / 100.0)}]
+        lappend freqs $f
+        lappend gains [two_pole $f]
+    }
+    lassign [meas::phase_margin $freqs $gains] pm
+    lassign [meas::inband_margin $freqs $gains] margin
+    near $margin $pm 1e-9
+} -result 1
+
+test inband-3 {a garbled sample fails} -body {
+    meas::inband_margin {1e3 1e4 x} {{50.0 0.0} {5.0 -1.0} {0.5 -0.5}}
+} -returnCodes error -match glob -result {*garbled*}
+
 test loop-1 {voltage and current return ratios combine to the true loop gain} -body {
     # Middlebrook: Tv = T(1 + Zs/Zl) + Zs/Zl and Ti = T(1 + Zl/Zs) + Zl/Zs
     set true {12.0 -5.0}
