@@ -209,6 +209,43 @@ proc bench::derive {text name newname edits {extra {}}} {
     return [join $out \n]
 }
 
+# Tell whether a netlist defines a subcircuit
+proc bench::defines {text name} {
+    return [expr {![catch {subckt_text $text $name}]}]
+}
+
+# Copy a subcircuit under a new name with the drain or source of every MOS on one net moved to another
+#   This breaks a node of an extracted, flat cell, where the devices have lost their hierarchy.
+proc bench::move_mos_terminals {text name newname net newnet {extra {}}} {
+    set body [subckt_text $text $name]
+    set out {}
+    set moved 0
+    foreach line [split [string map [list "\n+" " "] $body] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            lset words 1 $newname
+            set line [join $words]
+        } elseif {$first eq ".ends"} {
+            lappend out {*}$extra
+            set line ".ends $newname"
+        } elseif {[string match x* $first] && [lsearch -regexp [lrange $words 5 end] {^(?i)sg13_lv_[np]mos$}] == 0} {
+            foreach index {1 3} {
+                if {[string equal -nocase [lindex $words $index] $net]} {
+                    lset words $index $newnet
+                    incr moved
+                }
+            }
+            set line [join $words]
+        }
+        lappend out $line
+    }
+    if {$moved == 0} {
+        error "bench: no MOS of $name has its drain or source on $net"
+    }
+    return [join $out \n]
+}
+
 # Return the instance name and nodes of the one instance of a model in a subcircuit
 proc bench::instance_of {text name model} {
     set found [instances_of $text $name $model]

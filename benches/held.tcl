@@ -71,16 +71,41 @@ proc held::names {} {
         error "held: no mixer switch has its gate on $gate"
     }
 
-    set input [lindex [bench::ports_of $text tia_main] 0]
-    set resistors {}
-    foreach instance [bench::instances_of $text tia_main rppd] {
+    # RB is the rppd of tia_main on its input; the extracted slice keeps its nets as xmain_p_INM
+    set schematic [bench::read_file [file join $bench::root build netlist slice.spice]]
+    set input [lindex [bench::ports_of $schematic tia_main] 0]
+    set inner {}
+    foreach instance [bench::instances_of $schematic tia_main rppd] {
         lassign $instance name nodes
-        if {[lsearch -exact -nocase [lrange $nodes 0 1] $input] >= 0} {
-            lappend resistors [string tolower $name]
+        set ends [lrange $nodes 0 1]
+        if {[lsearch -exact -nocase $ends $input] >= 0} {
+            lappend inner [string tolower $name] [lindex $ends [expr {[lsearch -exact -nocase $ends $input] == 0}]]
         }
     }
-    if {[llength $resistors] == 0} {
-        error "held: no rppd of tia_main touches its input $input"
+    if {[llength $inner] != 2} {
+        error "held: tia_main holds [expr {[llength $inner] / 2}] rppd on its input $input, expected one"
+    }
+    lassign $inner rb node
+    set resistors {}
+    if {[bench::defines $text tia_main]} {
+        foreach side {xmain_p xmain_n} {
+            lappend resistors "$side.$rb"
+        }
+    } else {
+        foreach {side port} [list xmain_p [lindex [bench::ports_of $text slice] 0] xmain_n [lindex [bench::ports_of $text slice] 1]] {
+            set found 0
+            foreach instance [bench::instances_of $text slice rppd] {
+                lassign $instance name nodes
+                set ends [lmap end [lrange $nodes 0 1] {string tolower $end}]
+                if {[lsort $ends] eq [lsort [string tolower [list $port ${side}_$node]]]} {
+                    lappend resistors [string tolower $name]
+                    incr found
+                }
+            }
+            if {$found == 0} {
+                error "held: the extracted slice has no rppd from $port to ${side}_$node"
+            }
+        }
     }
     set names [list $switches $resistors]
     return $names
@@ -188,11 +213,9 @@ proc held::noise {name code rsw output} {
 proc held::rb_noise {densities} {
     lassign [names] switches resistors
     set total 0.0
-    foreach side {xmain_p xmain_n} {
-        foreach resistor $resistors {
-            set value [meas::noise_of $densities "onoise_n.xrx.xslice_i.$side.$resistor.nr1"]
-            set total [expr {$total + $value * $value}]
-        }
+    foreach resistor $resistors {
+        set value [meas::noise_of $densities "onoise_n.xrx.xslice_i.$resistor.nr1"]
+        set total [expr {$total + $value * $value}]
     }
     return [expr {sqrt($total)}]
 }

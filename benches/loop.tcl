@@ -28,19 +28,42 @@ proc inject {path code input} {
     return [join $lines \n]
 }
 
-# Return the full name of a node of a TIA in the I slice, through the slice when it is a port
-proc node_path {netlist model tia node} {
-    set ports [bench::ports_of $netlist $model]
+# Return the path of a node of a TIA inside the I slice, through the slice when it is a port
+#   The schematic's hierarchy names it, so the same path serves the extracted slice (x1/n is x1_n there).
+proc node_of {schematic model tia node} {
+    set ports [bench::ports_of $schematic $model]
     set index [lsearch -exact -nocase $ports $node]
     if {$index < 0} {
-        return "xrx.xslice_i.$tia.$node"
+        return [list $tia $node]
     }
-    set instance [lindex [lsearch -inline -index 0 -nocase [bench::instances_of $netlist slice $model] $tia] 1]
-    set net [lindex $instance $index]
-    if {[lsearch -exact -nocase [bench::ports_of $netlist slice] $net] >= 0} {
-        error "loop: $node of $tia reaches the slice's port $net"
+    set instance [lindex [lsearch -inline -index 0 -nocase [bench::instances_of $schematic slice $model] $tia] 1]
+    return [list [lindex $instance $index]]
+}
+
+# Return {extra probe_path input_path} that break one TIA of the I slice at its op-amp output
+proc break_tia {netlist schematic tia model} {
+    lassign [bench::instance_of $schematic $model opamp3] amplifier nodes
+    lassign $nodes input out
+    set input_node [node_of $schematic $model $tia $input]
+    set output_node [node_of $schematic $model $tia $out]
+    if {[lsearch -exact -nocase [bench::ports_of $schematic slice] [lindex $input_node end]] >= 0} {
+        error "loop: the op-amp input of $tia is the slice's port [lindex $input_node end]"
     }
-    return "xrx.xslice_i.$net"
+    set rx [bench::derive [bench::read_file [file join $bench::root spice rx.spice]] rx_core rx_core_tian [list {xslice_i slice_tian "" ""}]]
+    if {[bench::defines $netlist $model]} {
+        lassign [probe $amplifier 1 $out] edit lines
+        set extra [list \
+            [bench::derive $netlist $model ${model}_tian [list $edit] $lines] \
+            [bench::derive $netlist slice slice_tian [list [list $tia ${model}_tian "" ""]]] \
+            $rx]
+        return [list $extra "xrx.xslice_i.$tia" "xrx.xslice_i.[join $input_node .]"]
+    }
+
+    # extracted slice: move the op-amp's output devices onto the probe
+    set net [join $output_node _]
+    lassign [probe "" "" $net] edit lines
+    set extra [list [bench::move_mos_terminals $netlist slice slice_tian $net tian_amp $lines] $rx]
+    return [list $extra "xrx.xslice_i" "xrx.xslice_i.[join $input_node _]"]
 }
 
 # Return {pm_deg f_unity gain_30m inband_deg f_inband} from the two injection runs of one code
@@ -70,24 +93,17 @@ lassign [held::reference] rsw rsw_held rsw_switching vg vcm
 lassign [held::search $rsw] trimmed
 
 # Break each TIA of the I slice at its op-amp output
+set schematic [bench::read_file [file join $bench::root build netlist slice.spice]]
 set results {}
 foreach {tia model codes} [list \
         xmain_p tia_main [list $trimmed] \
         xmain_n tia_main [list $trimmed] \
         xaux_p tia_aux {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} \
         xaux_n tia_aux {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}] {
-    lassign [bench::instance_of $netlist $model opamp3] amplifier nodes
-    lassign $nodes input out
-    lassign [probe $amplifier 1 $out] edit lines
-    set extra [list \
-        [bench::derive $netlist $model ${model}_tian [list $edit] $lines] \
-        [bench::derive $netlist slice slice_tian [list [list $tia ${model}_tian "" ""]]] \
-        [bench::derive [bench::read_file [file join $bench::root spice rx.spice]] rx_core rx_core_tian [list {xslice_i slice_tian "" ""}]]]
-    set path "xrx.xslice_i.$tia"
-    set input_path [node_path $netlist $model $tia $input]
+    lassign [break_tia $netlist $schematic $tia $model] extra path input_path
     # silence the reference source, which the noise runs excite
     set body [join [concat [list "alter vin acmag=0"] [lmap code $codes {inject $path $code $input_path}]] \n]
-    bench::progress "breaking $tia at its op-amp output ($amplifier), [llength $codes] code(s)"
+    bench::progress "breaking $tia at its op-amp output, [llength $codes] code(s)"
     bench::run loop_$tia [held::deck "loop gain of $tia" $trimmed $rsw $body rx_core_tian [join $extra \n]]
     foreach code $codes {
         lassign [margin $code] pm f_unity gain inband f_inband

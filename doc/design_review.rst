@@ -230,3 +230,37 @@ scaled down to keep Gm·RF2 = RF1/RES. This change went to a fresh reviewer befo
      - Less margin for extraction
      - The NF budget at tt is 5.0 dB, with at most 5.5 dB at every corner
      - ``nf_dsb`` at every corner
+
+Review of the first receiver on transistors
+-------------------------------------------
+
+A reviewer read the landed netlists, benches and measurements and re-ran single decks of a CI run at one
+corner each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 15 25 15
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The noise reference followed ``.temp``, so at ss_hot it made 4kTR noise at 358 K. The ss_hot deck
+       at code 5 printed 5.64 dB, and 6.26 dB with the reference at 290 K.
+     - False pass of ``nf_dsb``
+     - The reference resistor carries ``dtemp`` = 16.85 − T, written by ``meas::reference_resistor``
+     - tcltest ``noise-temp-27``, ``noise-temp-85`` and ``noise-temp--40``; ``nf_dsb`` at every corner
+   * - D2
+     - The LNTA current was (VDD − VGS)/R of an rppd: 1.38 mA at ss_hot, 1.96 mA at tt and 2.73 mA at
+       ff_cold. ss_hot set the worst NF, and at ff_cold the trim's null lay past code 15.
+     - Blocks ``nf_dsb`` once D1 is fixed; trim range
+     - A constant-gm reference in ``bias`` and a larger LNTA (R24 to R29)
+     - ``nf_dsb`` at every corner; own row ``trim_code`` (code found within 1 to 14)
+   * - D3
+     - The main TIA loop's phase fell to −164° at 33.5 MHz with 16.7 dB of loop gain at ss_cold, while
+       ``pm_main`` read 66° at the crossing.
+     - Risk
+     - CC 0.5 pF and a 1.25 times wider feedforward inverter (``doc/notes/opamp3-inband-dip.md``)
+     - ``loop`` prints the least in-band margin of every TIA loop; own row ``inband_margin`` (at least 30°)
