@@ -7,9 +7,11 @@ CELLS := mixer lo_driver slice bias
 LEAVES := opamp3 tia_main tia_aux rf2_trim lnta combiner
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlist test clean
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-all: netlist
+.PHONY: all netlist layout extract test clean
+
+all: netlist layout extract
 
 netlist: $(CELLS:%=build/netlist/%.spice)
 
@@ -22,6 +24,22 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) | buil
 build/netlist:
 	mkdir -p $@
 
+# Draw the I slice; Magic reuses stale views of generated devices, so start from an empty folder
+layout: build/layout/slice.gds
+
+build/layout/slice.gds: layout/slice.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../layout/slice.tcl > slice.log 2>&1 || (cat slice.log; exit 1)
+	@test -s $@
+
+# Extract the slice with Magic through signoff, then merge the MOS fingers for simulation
+extract: build/extracted/slice.spice
+
+build/extracted/slice.spice: build/layout/slice.gds build/netlist/slice.spice layout/fingers.tcl
+	rm -rf build/extracted/magic
+	signoff extract signoff/slice.toml slice --to build/extracted/magic
+	$(TCLSH) layout/fingers.tcl build/extracted/magic/slice.spice $@
+
 clean:
 	rm -rf build
 
@@ -32,13 +50,13 @@ RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # Run the receiver at typical and print its table
 .PHONY: typical
 all: typical
-typical: netlist
+typical: netlist layout extract
 	@for bench in conv noise loop startup; do \
 		signoff sim signoff/tiara.toml $$bench --corner tt --samples 0 || exit 1; \
 	done
 
 # Measurement tests, then every sign-off configuration
-test: netlist
+test: netlist layout extract
 	$(TCLSH) tests/all.tcl
 	@status=0; for config in $(RUN_CONFIGS); do \
 		echo "== signoff run $$config"; \
@@ -51,3 +69,8 @@ test: netlist
 .PHONY: twotone
 twotone: netlist
 	signoff sim signoff/tiara.toml twotone --corner tt
+
+# The benches at crossed corners of process, passives, supply and temperature (too long for CI)
+.PHONY: crossed
+crossed: netlist layout extract
+	signoff run crossed/crossed.toml

@@ -229,7 +229,7 @@ proc bench::move_mos_terminals {text name newname net newnet {extra {}}} {
         } elseif {$first eq ".ends"} {
             lappend out {*}$extra
             set line ".ends $newname"
-        } elseif {[string match x* $first] && [lsearch -regexp [lrange $words 5 end] {^(?i)sg13_lv_[np]mos$}] == 0} {
+        } elseif {[string match x* $first] && [lsearch -regexp [lrange $words 5 end] {(?i)^sg13_lv_[np]mos$}] == 0} {
             foreach index {1 3} {
                 if {[string equal -nocase [lindex $words $index] $net]} {
                     lset words $index $newnet

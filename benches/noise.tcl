@@ -18,37 +18,21 @@ set source [meas::noise_of $combined onoise_rsrc]
 set nf [meas::nf_db $total $source $held::fold]
 set cancel [meas::cancel_db [held::rb_noise $main] [held::rb_noise $combined]]
 
-# Sweep RF2 over the codes on the trim array alone
-set sweep {}
+# Sweep RF2 in place: half the aux TIAs' differential transimpedance at 1 MHz from currents into their
+# inputs. The op-amp's gain there is near 60 dB and RF2 CF2 acts only above 400 MHz, so this reads RF2
+# within about 0.1 % for every code, drawn or not. A common-mode drive would be fought by the bias loop.
+set netlist [bench::read_file [bench::env SIGNOFF_NETLIST]]
+set extra [list \
+    [bench::derive $netlist slice slice_inject {} [list "iinjectp 0 lntap dc 0 ac 1" "iinjectn lntan 0 dc 0 ac 1"]] \
+    [bench::derive [bench::read_file [file join $bench::root spice rx.spice]] rx_core rx_core_inject [list {xslice_i slice_inject "" ""}]]]
+set sweep [list "alter vin acmag=0"]
 for {set step 0} {$step < 16} {incr step} {
-    lappend sweep [bench::code_alters $step] "op" "print i(va)"
+    lappend sweep [bench::code_alters $step] "ac lin 1 1meg 1meg" "let rf2_c$step = mag(v(xrx.auxip, xrx.auxin)) / 2" "print rf2_c$step"
 }
-set deck [join [list \
-    "rf2 trim array sweep" \
-    [bench::preamble] \
-    "xtrim a b d0 d1 d2 d3 vdd 0 rf2_trim" \
-    "vdd vdd 0 dc $bench::vdd" \
-    [bench::code_sources 0] \
-    "va a 0 dc [expr {$vcm + 0.005}]" \
-    "vb b 0 dc [expr {$vcm - 0.005}]" \
-    ".control" \
-    "set num_threads=1" \
-    {*}$sweep \
-    ".endc" \
-    ".end"] \n]
-set log [bench::run rf2_sweep $deck]
-set handle [open $log r]
-set currents [regexp -all -inline -line {^i\(va\)\s+=\s+(\S+)} [read $handle]]
-close $handle
+set log [bench::run rf2_sweep [held::deck "rf2 in place over the codes" 0 $rsw [join $sweep \n] rx_core_inject [join $extra \n]]]
 set values {}
-foreach {line current} $currents {
-    if {![meas::finite $current] || $current == 0} {
-        error "noise: RF2 sweep printed a current of '$current'"
-    }
-    lappend values [expr {0.01 / abs($current)}]
-}
-if {[llength $values] != 16} {
-    error "noise: RF2 sweep gave [llength $values] values, expected 16"
+for {set step 0} {$step < 16} {incr step} {
+    lappend values [bench::logged $log rf2_c$step]
 }
 
 # Steps in the direction of the trim, in percent

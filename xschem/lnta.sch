@@ -64,14 +64,6 @@ C {sg13g2_pr/rppd.sym} 500 100 0 0 {name=R4 w=20u l=6.8u model=rppd body=VSS spi
 C {lab_pin.sym} 500 70 0 0 {name=l35 lab=VDD}
 C {lab_pin.sym} 500 130 0 0 {name=l36 lab=SP}
 T {92 ohm, gm*R of 1.9 at tt} 530 80 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 700 -100 0 0 {name=C3 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 700 -130 0 0 {name=l37 lab=OUT}
-C {lab_pin.sym} 700 -70 0 0 {name=l38 lab=VSS}
-T {OUT wire estimate, 150 um} 730 -120 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 700 100 0 0 {name=C4 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 700 70 0 0 {name=l39 lab=IN}
-C {lab_pin.sym} 700 130 0 0 {name=l40 lab=VSS}
-T {IN wire estimate, 150 um to the couplings} 730 80 0 0 0 0.2 0.2 {}
 C {ipin.sym} -600 -400 0 0 {name=p1 lab=IN}
 C {opin.sym} -600 -370 0 0 {name=p2 lab=OUT}
 C {ipin.sym} -600 -340 0 0 {name=p3 lab=VBN}

@@ -88,24 +88,4 @@ C {lab_pin.sym} 900 80 0 0 {name=l43 lab=OUTP}
 C {lab_pin.sym} 900 100 0 0 {name=l44 lab=OUTN}
 C {lab_pin.sym} 800 180 0 0 {name=l45 lab=VSS}
 
-T {routes to the combiner, 100 um of Metal2 at 0.2 fF/um} 1000 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 400 0 0 {name=Cw1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1000 370 0 0 {name=l46 lab=MAINP}
-C {lab_pin.sym} 1000 430 0 0 {name=l47 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1100 400 0 0 {name=Cw2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1100 370 0 0 {name=l48 lab=MAINN}
-C {lab_pin.sym} 1100 430 0 0 {name=l49 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1200 400 0 0 {name=Cw3 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1200 370 0 0 {name=l50 lab=AUXP}
-C {lab_pin.sym} 1200 430 0 0 {name=l51 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1300 400 0 0 {name=Cw4 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1300 370 0 0 {name=l52 lab=AUXN}
-C {lab_pin.sym} 1300 430 0 0 {name=l53 lab=VSS}
 
-T {LNTA outputs to the aux TIA inputs, 50 um at 0.2 fF/um} 1000 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 600 0 0 {name=Cw5 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1000 570 0 0 {name=l54 lab=LNTAP}
-C {lab_pin.sym} 1000 630 0 0 {name=l55 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1100 600 0 0 {name=Cw6 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1100 570 0 0 {name=l56 lab=LNTAN}
-C {lab_pin.sym} 1100 630 0 0 {name=l57 lab=VSS}

@@ -30,11 +30,3 @@ C {sg13g2_pr/cap_cmim.sym} 250 -300 0 0 {name=CF2 model=cap_cmim w=15.7e-6 l=15.
 C {lab_pin.sym} 250 -330 0 0 {name=l13 lab=OUT}
 C {lab_pin.sym} 250 -270 0 0 {name=l14 lab=IN}
 T {CF2 0.37 pF, RF2*CF2 = RF1*CF1 - RES*(CN + LNTA input) at code 8} 290 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -150 200 0 0 {name=CW1 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} -150 170 0 0 {name=l15 lab=IN}
-C {lab_pin.sym} -150 230 0 0 {name=l16 lab=VSS}
-T {estimated wire load 15 fF, LNTA output to the op-amp input} -110 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 150 200 0 0 {name=CW2 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 150 170 0 0 {name=l17 lab=OUT}
-C {lab_pin.sym} 150 230 0 0 {name=l18 lab=VSS}
-T {estimated wire load 30 fF, output to feedback and combiner} 190 150 0 0 0.2 0.2 {}

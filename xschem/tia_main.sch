@@ -25,11 +25,3 @@ C {sg13g2_pr/cap_cmim.sym} 200 -250 0 0 {name=CF1 model=cap_cmim w=28.28e-6 l=28
 C {lab_pin.sym} 200 -280 0 0 {name=l9 lab=OUT}
 C {lab_pin.sym} 200 -220 0 0 {name=l10 lab=INM}
 T {CF1 1.2 pF, feedback pole near 100 MHz} 240 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -150 200 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} -150 170 0 0 {name=l11 lab=INM}
-C {lab_pin.sym} -150 230 0 0 {name=l12 lab=VSS}
-T {estimated wire load 20 fF, op-amp input to RB, RF1 and CF1} -110 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 150 200 0 0 {name=CW2 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 150 170 0 0 {name=l13 lab=OUT}
-C {lab_pin.sym} 150 230 0 0 {name=l14 lab=VSS}
-T {estimated wire load 30 fF, output to feedback and combiner} 190 150 0 0 0.2 0.2 {}
