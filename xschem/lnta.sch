@@ -8,7 +8,7 @@ T {LNTA, degenerated inverter with split gate bias} -600 -520 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -300 -200 0 0 {name=C1 model=cap_cmim w=115.5u l=115.5u m=1 spiceprefix=X}
 C {lab_pin.sym} -300 -230 0 0 {name=l1 lab=IN}
 C {lab_pin.sym} -300 -170 0 0 {name=l2 lab=GN}
-T {20 pF, over 9 times the gate capacitance, 32 kHz with R1} -270 -220 0 0 0 0.2 0.2 {}
+T {20 pF, over 20 times the gate capacitance, 32 kHz with R1} -270 -220 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -300 200 0 0 {name=C2 model=cap_cmim w=115.5u l=115.5u m=1 spiceprefix=X}
 C {lab_pin.sym} -300 170 0 0 {name=l3 lab=IN}
 C {lab_pin.sym} -300 230 0 0 {name=l4 lab=GP}
@@ -26,7 +26,13 @@ C {lab_pin.sym} 20 -330 0 0 {name=l9 lab=VBN}
 C {lab_pin.sym} -20 -300 0 0 {name=l10 lab=SUB}
 C {lab_pin.sym} 20 -270 0 0 {name=l11 lab=GN}
 C {lab_pin.sym} 20 -300 0 0 {name=l12 lab=VDD}
-T {PMOS, because VBN sits near VDD - VT, wide for low overdrive at ss_cold} 50 -320 0 0 0 0.2 0.2 {}
+T {PMOS half of the VBN switch, conducts where VBN is high} 50 -320 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -400 0 0 {name=M7 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 -430 0 0 {name=l41 lab=VBN}
+C {lab_pin.sym} 180 -400 0 0 {name=l42 lab=SU}
+C {lab_pin.sym} 220 -370 0 0 {name=l43 lab=GN}
+C {lab_pin.sym} 220 -400 0 0 {name=l44 lab=VSS}
+T {NMOS half, L = 0.5 um for its lower threshold: 7 kohm at ss_cold, where the PMOS alone leaves GN 50 mV short at 1 us; small, so that the release moves GN by about 1 mV} 250 -420 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M4 l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l13 lab=VBP}
 C {lab_pin.sym} -20 300 0 0 {name=l14 lab=SU}
@@ -44,26 +50,26 @@ C {lab_pin.sym} -280 -430 0 0 {name=l21 lab=SUB}
 C {lab_pin.sym} -320 -400 0 0 {name=l22 lab=SU}
 C {lab_pin.sym} -280 -370 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} -280 -400 0 0 {name=l24 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 150 0 0 {name=M2 l=0.25u w=500u ng=100 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 150 0 0 {name=M2 l=0.25u w=600u ng=120 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 120 0 0 {name=l25 lab=SP}
 C {lab_pin.sym} 280 150 0 0 {name=l26 lab=GP}
 C {lab_pin.sym} 320 180 0 0 {name=l27 lab=OUT}
 C {lab_pin.sym} 320 150 0 0 {name=l28 lab=VDD}
-T {gm near 21 mS at 2 mA, short L keeps VBP above 0.2 V at ss_cold} 350 130 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -150 0 0 {name=M1 l=0.3u w=200u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {gm near 28 mS at 2.8 mA, 5 um fingers, short L for less gate capacitance per gm} 350 130 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -150 0 0 {name=M1 l=0.3u w=400u ng=80 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -180 0 0 {name=l29 lab=OUT}
 C {lab_pin.sym} 280 -150 0 0 {name=l30 lab=GN}
 C {lab_pin.sym} 320 -120 0 0 {name=l31 lab=SN}
 C {lab_pin.sym} 320 -150 0 0 {name=l32 lab=VSS}
-T {gm near 23 mS at 2 mA, L = 0.3 um keeps the gate capacitance near 0.3 pF} 350 -170 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 500 -100 0 0 {name=R3 w=20u l=6.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {gm near 37 mS at 2.8 mA, 5 um fingers, L = 0.3 um keeps the gate near 0.56 pF} 350 -170 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 500 -100 0 0 {name=R3 w=2u l=7.5u model=rppd body=VSS spiceprefix=X b=0 m=20}
 C {lab_pin.sym} 500 -130 0 0 {name=l33 lab=SN}
 C {lab_pin.sym} 500 -70 0 0 {name=l34 lab=VSS}
-T {92 ohm, gm*R of 2.1 at tt} 530 -120 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 500 100 0 0 {name=R4 w=20u l=6.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {50 ohm, 20 units of 1 kohm in parallel, gm*R near 1.8 and 0.14 V at tt} 530 -120 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 500 100 0 0 {name=R4 w=2u l=7.5u model=rppd body=VSS spiceprefix=X b=0 m=20}
 C {lab_pin.sym} 500 70 0 0 {name=l35 lab=VDD}
 C {lab_pin.sym} 500 130 0 0 {name=l36 lab=SP}
-T {92 ohm, gm*R of 1.9 at tt} 530 80 0 0 0 0.2 0.2 {}
+T {50 ohm, same units as R3} 530 80 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 700 -100 0 0 {name=C3 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 700 -130 0 0 {name=l37 lab=OUT}
 C {lab_pin.sym} 700 -70 0 0 {name=l38 lab=VSS}
