@@ -26,10 +26,10 @@ C {lab_pin.sym} 10 -260 0 0 {name=l9 lab=D2}
 C {lab_pin.sym} 30 -260 0 0 {name=l10 lab=D3}
 C {lab_pin.sym} -30 -340 0 0 {name=l11 lab=VDD}
 C {lab_pin.sym} -10 -340 0 0 {name=l12 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 250 -300 0 0 {name=CF2 model=cap_cmim w=15.7e-6 l=15.7e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 250 -300 0 0 {name=CF2 model=cap_cmim w=16.7e-6 l=16.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 250 -330 0 0 {name=l13 lab=OUT}
 C {lab_pin.sym} 250 -270 0 0 {name=l14 lab=IN}
-T {CF2 0.37 pF, RF2*CF2 = RF1*CF1 - RES*(CN + LNTA input) at code 8} 290 -350 0 0 0.2 0.2 {}
+T {CF2 0.42 pF, RF2*CF2 = RF1*CF1 - RES*(CN + LNTA input) with RES 122 ohm and RF2 507 ohm, the tt null} 290 -350 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} -150 200 0 0 {name=CW1 model=cparasitic C=15f spiceprefix=X}
 C {lab_pin.sym} -150 170 0 0 {name=l15 lab=IN}
 C {lab_pin.sym} -150 230 0 0 {name=l16 lab=VSS}
