@@ -32,6 +32,7 @@ cloadqn outqn 0 0.5p
 .control
 set num_threads=1
 set worst = 0
+set worst_lnta = 0
 set valid = 1
 
 * ramps of 100 ns, 5 us and 50 us, each read from 1 us after its end
@@ -70,12 +71,33 @@ foreach ramp 100n 5u 50u
   if err > $worst
     set worst = $&err
   end
+
+  * LNTA current read as the drop on its NMOS degeneration, in both channels
+  let lnta_err = 0
+  foreach node xrx.xcore.xslice_i.xlnta_p.sn xrx.xcore.xslice_q.xlnta_n.sn
+    let drop = v($node)
+    let final = mean(drop * tail) / mean(tail)
+    let node_err = vecmax(abs(drop - final) * late) / (abs(final) + 1e-9)
+    * A dead LNTA would sit at its own final value, so a final drop under 25 mV (0.5 mA) counts as fully wrong.
+    if final < 0.025
+      let node_err = 1
+    end
+    echo ramp $ramp: $node drop ends at $&final V, largest relative distance $&node_err
+    if node_err > lnta_err
+      let lnta_err = node_err
+    end
+  end
+  if lnta_err > $worst_lnta
+    set worst_lnta = $&lnta_err
+  end
 end
 
 * the figure exists only when every window held samples
 if $valid > 0
   let cm_error_mv = $worst * 1000
   print cm_error_mv
+  let lnta_current_error_pct = $worst_lnta * 100
+  print lnta_current_error_pct
 end
 .endc
 .end
