@@ -43,7 +43,8 @@ proc held::deck {title code rsw body {core rx_core} {extra {}}} {
         "cloadin outin 0 0.5p" \
         "cloadqp outqp 0 0.5p" \
         "cloadqn outqn 0 0.5p" \
-        ".options reltol=1e-4" \
+        "* 1 Tohm from every node to ground keeps the first Newton step off a singular matrix" \
+        ".options reltol=1e-4 rshunt=1e12" \
         ".control" \
         "set num_threads=1" \
         $body \
