@@ -1,6 +1,6 @@
 * bias operating point and common-mode loop gain
 .include ../../build/netlist/bias.spice
-.include ../../build/netlist/lnta.spice
+.include ../../build/netlist/slice.spice
 
 * corner: tt (ss_cold: mos_ss res_wcs cap_wcs, vdd 1.08, -40 C; ff_cold: mos_ff res_bcs cap_bcs, vdd 1.32, -40 C)
 .lib cornerMOSlv.lib mos_tt
@@ -33,20 +33,20 @@ xlin bbin lin vbn vbp su vdd vss lnta
 xlqp bbqp lqp vbn vbp su vdd vss lnta
 xlqn bbqn lqn vbn vbp su vdd vss lnta
 
-* Aux TIAs stand in as ideal amplifiers (gain 1000) with RF2 of 900 ohm and CF2 of 0.37 pF, their
+* Aux TIAs stand in as ideal amplifiers (gain 1000) with RF2 of 510 ohm and CF2 of 0.42 pF, their
 * inputs held at the VCM of bias, because the transistor TIA cells were built at the same time.
 eaip auxip 0 xbias.vcm lip 1000
 eain auxin 0 xbias.vcm lin 1000
 eaqp auxqp 0 xbias.vcm lqp 1000
 eaqn auxqn 0 xbias.vcm lqn 1000
-rfip auxip lip 900
-rfin auxin lin 900
-rfqp auxqp lqp 900
-rfqn auxqn lqn 900
-cfip auxip lip 0.37p
-cfin auxin lin 0.37p
-cfqp auxqp lqp 0.37p
-cfqn auxqn lqn 0.37p
+rfip auxip lip 510
+rfin auxin lin 510
+rfqp auxqp lqp 510
+rfqn auxqn lqn 510
+cfip auxip lip 0.42p
+cfin auxin lin 0.42p
+cfqp auxqp lqp 0.42p
+cfqn auxqn lqn 0.42p
 
 * loop broken at the aux sense inputs of bias, DC closed through 1 MH
 lip auxip auxipb 1meg
@@ -68,13 +68,17 @@ let bias_power_mw = -i(vddb)*v(vddb)*1e3
 let lnta_power_mw = -i(vdda)*v(vdd)*1e3/4
 let aux_mean = (v(auxip) + v(auxin) + v(auxqp) + v(auxqn))/4
 let aux_offset_mv = (aux_mean - vcm)*1e3
-let lnta_iout_ua = (v(auxip) - v(lip))/900*1e6
+let lnta_iout_ua = (v(auxip) - v(lip))/510*1e6
 print vcm v(vbn) v(vbp) v(vg) v(su) bias_power_mw lnta_power_mw aux_offset_mv lnta_iout_ua
 let lnta_vds_n = v(lip) - v(xlip.sn)
 let lnta_vdsat_n = @n.xlip.xm1.nsg13_lv_nmos[vdss]
 let lnta_vsd_p = v(xlip.sp) - v(lip)
 let lnta_vdsat_p = @n.xlip.xm2.nsg13_lv_pmos[vdss]
 print lnta_vds_n lnta_vdsat_n lnta_vsd_p lnta_vdsat_p
+let lnta_ma = @n.xlip.xm1.nsg13_lv_nmos[ids]*1e3
+let replica_ratio = @n.xlip.xm1.nsg13_lv_nmos[ids]/(40*@n.xbias.xm25.nsg13_lv_nmos[ids])
+let reference_ua = -@n.xbias.xm5.nsg13_lv_pmos[ids]*1e6
+print lnta_ma replica_ratio reference_ua
 
 echo "bias_loop: common-mode loop gain"
 ac dec 40 100 1g
@@ -91,7 +95,7 @@ echo "bias_loop: LNTA transconductance at the bias point"
 alter @vtest[acmag] = 0
 alter @vsip[acmag] = 1
 ac lin 1 10meg 10meg
-let lnta_gm_ms = mag(v(auxip))/mag(v(bbip))/900*1e3
+let lnta_gm_ms = mag(v(auxip))/mag(v(bbip))/510*1e3
 print lnta_gm_ms
 .endc
 .end

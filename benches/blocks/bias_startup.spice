@@ -1,6 +1,6 @@
 * bias start-up after a supply ramp
 .include ../../build/netlist/bias.spice
-.include ../../build/netlist/lnta.spice
+.include ../../build/netlist/slice.spice
 
 * corner: tt (ss_cold: mos_ss res_wcs cap_wcs, vdd 1.08, -40 C; ff_cold: mos_ff res_bcs cap_bcs, vdd 1.32, -40 C)
 .lib cornerMOSlv.lib mos_tt
@@ -33,25 +33,25 @@ xlin bbin lin vbn vbp su vdd vss lnta
 xlqp bbqp lqp vbn vbp su vdd vss lnta
 xlqn bbqn lqn vbn vbp su vdd vss lnta
 
-* Aux TIAs stand in as ideal amplifiers with RF2 = 900 ohm and CF2 = 0.37 pF, clipped to the supply,
+* Aux TIAs stand in as ideal amplifiers with RF2 = 510 ohm and CF2 = 0.42 pF, clipped to the supply,
 * inputs at the VCM of bias, because the transistor TIA cells were built at the same time.
 baip auxip 0 v = max(0, min(v(vdd), v(xbias.vcm) + 1000*(v(xbias.vcm) - v(lip))))
 bain auxin 0 v = max(0, min(v(vdd), v(xbias.vcm) + 1000*(v(xbias.vcm) - v(lin))))
 baqp auxqp 0 v = max(0, min(v(vdd), v(xbias.vcm) + 1000*(v(xbias.vcm) - v(lqp))))
 baqn auxqn 0 v = max(0, min(v(vdd), v(xbias.vcm) + 1000*(v(xbias.vcm) - v(lqn))))
-rfip auxip lip 900
-rfin auxin lin 900
-rfqp auxqp lqp 900
-rfqn auxqn lqn 900
-cfip auxip lip 0.37p
-cfin auxin lin 0.37p
-cfqp auxqp lqp 0.37p
-cfqn auxqn lqn 0.37p
+rfip auxip lip 510
+rfin auxin lin 510
+rfqp auxqp lqp 510
+rfqn auxqn lqn 510
+cfip auxip lip 0.42p
+cfin auxin lin 0.42p
+cfqp auxqp lqp 0.42p
+cfqn auxqn lqn 0.42p
 
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(su) v(vbp) v(vbn) v(vdd) v(auxip) v(xbias.vcm) v(xbias.rs) v(xlip.gn) v(xlip.gp)
+save v(su) v(vbp) v(vbn) v(vdd) v(auxip) v(xbias.vcm) v(xbias.rs1) v(xlip.gn) v(xlip.gp)
 foreach ramp 100n 5u 50u
   echo "bias_startup: supply ramp of $ramp"
   alterparam tramp=$ramp

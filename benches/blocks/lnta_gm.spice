@@ -1,5 +1,5 @@
 * lnta transconductance, output current and power
-.include ../../build/netlist/lnta.spice
+.include ../../build/netlist/slice.spice
 
 * corner: tt (ss_cold: mos_ss res_wcs cap_wcs, vdd 1.08, -40 C; ff_cold: mos_ff res_bcs cap_bcs, vdd 1.32, -40 C)
 .lib cornerMOSlv.lib mos_tt
@@ -29,10 +29,10 @@ x1 lnin out vbn vbp su vdd vss lnta
 
 .control
 set num_threads=1
-echo "lnta_gm: finding VBN for the target NMOS current"
+echo "lnta_gm: finding VBN for 2.8 mA in the NMOS"
 alter vbp dc = 1.4
 dc vbn 0.3 1.2 1m
-meas dc vbn_op when i(vout)=-2m
+meas dc vbn_op when i(vout)=-2.8m
 alter vbn dc = $&vbn_op
 
 echo "lnta_gm: finding VBP for zero output current at VCM"

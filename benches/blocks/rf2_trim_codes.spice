@@ -7,7 +7,7 @@
 .param supply=1.2
 .param vcm={0.4533*supply}
 
-.include ../../build/netlist/rf2_trim.spice
+.include ../../build/netlist/slice.spice
 
 * supply and code
 vdd vdd 0 {supply}
@@ -68,6 +68,18 @@ let range_high_pct = 100*(rf2[0]/rf2[8] - 1)
 let step_min_pct = step_min
 let step_max_pct = step_max
 print rf2_code8_ohm range_low_pct range_high_pct step_min_pct step_max_pct monotonic
+
+* error of each switch at code 15, in LSB steps: 2^k times its share of its branch
+alter vd0 dc = vdd_level
+alter vd1 dc = vdd_level
+alter vd2 dc = vdd_level
+alter vd3 dc = vdd_level
+op
+let switch0_lsb = 1*(v(xtrim.t0) - v(a))/(v(b) - v(xtrim.t0))
+let switch1_lsb = 2*(v(xtrim.t1) - v(a))/(v(b) - v(xtrim.t1))
+let switch2_lsb = 4*(v(xtrim.t2) - v(a))/(v(b) - v(xtrim.t2))
+let switch3_lsb = 8*(v(xtrim.t3) - v(a))/(v(b) - v(xtrim.t3))
+print switch0_lsb switch1_lsb switch2_lsb switch3_lsb
 .endc
 
 .end
