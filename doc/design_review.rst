@@ -230,3 +230,53 @@ scaled down to keep Gm·RF2 = RF1/RES. This change went to a fresh reviewer befo
      - Less margin for extraction
      - The NF budget at tt is 5.0 dB, with at most 5.5 dB at every corner
      - ``nf_dsb`` at every corner
+
+Review of the constant-gm bias and the larger LNTA
+--------------------------------------------------
+
+With the noise figure's reference at 290 K, the NF at ss_hot was 6.26 dB, because the
+(VDD − VGS)/R bias let the LNTA current fall to 1.38 mA there, and the trim's null at ff_cold lay past
+code 15. The plan moved the LNTA to a constant-gm bias with more Gm. A fresh reviewer worked the change
+through before design work. The figures in the failing cases are the reviewer's estimates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 15 25 15
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R24
+     - 1.5 to 1.6 times the previous Gm misses 5.5 dB at ss_hot, because the coupling divider loses more
+       with wider gates.
+     - Blocks the 5.5 dB schematic budget of ``nf_dsb``
+     - At least 1.75 times the previous Gm at ss_hot: 400/0.3 µm and 600/0.25 µm at 2.8 mA (tt), each
+       20 pF coupling at least nine times its gate
+     - ``nf_dsb`` at every corner
+   * - R25
+     - Above 0.19 V across Rdeg a PMOS or mirror falls under 0.3 V of VSD at 1.08 V and 85 °C and
+       enters triode at ss_hot.
+     - Risk to gain, NF and IIP3 at ss_hot
+     - Rdeg 50 Ω; the common-mode pair's drains on diodes
+     - ``doc/notes/lnta-headroom.md``; ``conv`` and ``noise`` at ss_hot
+   * - R26
+     - Gm tracking 1/R removes only about 7 % of the drift of the null at ff_cold.
+     - Blocks the code range at ff_cold
+     - The rest is RF1 (rppd) against the off-chip source resistance and the lower RSW; the array's centre
+       moved by about 2.4 codes
+     - The code found by ``noise`` at every corner, within 1 to 14
+   * - R27
+     - A reference stuck at zero gives VBN = 0, the common-mode loop turns the PMOS off, and ``startup``
+       still passes with a dead LNTA.
+     - False pass of ``cm_settle``
+     - A start-up of the reference's own; SU held while the reference is not running; ``startup``
+       reads the LNTA current
+     - ``startup`` prints ``lnta_current_error_pct``, 100 for a dead LNTA
+   * - R28
+     - The reference reaches its full current only above about 0.85 to 0.94 V, so the LNTA couplings
+       start far off.
+     - Blocks ``cm_settle`` after slow ramps
+     - SU is released only after the ramp, once the reference is good, and after a settling time
+     - ``lnta_current_error_pct`` and ``cm_settle`` after ramps of 100 ns, 5 µs and 50 µs

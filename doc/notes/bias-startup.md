@@ -1,28 +1,62 @@
-# Bias start-up release
+# Bias start-up and SU release
 
-SU is released by a supply slope detector. A 2 pF MIM from VDD into a small NMOS diode converts the
-ramp into current, and a 20 times mirror of that diode pulls SUN low against a weak PMOS source taken
-from the bias reference. Because the pull-up exists only once the reference is up, SU is high during
-the early ramp as well. After the ramp the diode node decays as C*n*UT/t, so the release delay after
-the end of the ramp is nearly the same for every ramp rate, and SU always returns low.
+## Design
 
-## Release too late with the first pull-up
+The reference has its own start-up. While the reference carries no current, the weak PMOS M7 holds
+STN high and M9 pulls the PMOS mirror gate PB low. Once the reference runs, M8 (M3 at 1/8) pulls STN
+low. STN falls when the reference passes a third (ss_cold) to a half (ff_cold) of its final current, so
+STN low is the reference-good condition.
 
-With the pull-up at 1/144 of the reference mirror, SU was released 11.7 to 13.9 us after the end of
-the ramp at tt (`benches/blocks/bias_startup.spice`). Doubling the pull-up width brought it to 5.5 to
-7.7 us at tt. The detection margin at a 50 us ramp is then about 4.5 times the threshold.
+SU shorts the LNTA gate resistors while it is high, so that the 20 pF couplings charge to VBN and VBP
+in well under 1 µs. SUN, the inverse of SU, is pulled low by either of two devices:
 
-| corner | release after 100 ns ramp | after 5 us | after 50 us | aux CM error 1 us after 100 ns ramp |
-|---|---|---|---|---|
-| tt | 6.7 us | 6.2 us | 4.4 us | 0.9 mV |
-| ss_cold | 15.3 us | 15.0 us | 13.4 us | 4.6 mV |
-| ff_cold | 3.0 us | 2.7 us | 1.4 us | 0.5 mV |
+- M15, during a supply ramp. The slope detector turns the ramp into current through the 2 pF C1 and
+  the diode M14, and M15 mirrors it 48 times. After the ramp the diode current decays as C·n·UT/t.
+- M28, while STN is high, so that SU stays asserted for as long as the reference is not good. A dead
+  reference therefore leaves SU high and the LNTA gates at VBN = 0, which `startup` reports.
 
-These figures are for the 2 mA LNTA with 20 pF gate couplings and the bias replica at 1/40. While SU
-is asserted, every LNTA gate is within 4 mV of its bias line 1 us after the fast ramp at ss_cold
-(`gate_error_1us_mv`). At the release the switch charge moves the aux common mode by up to 7 mV (tt) and
-10 mV (ff_cold), which settles with the gate time constant.
+Once both release it, M16 (a small copy of the reference) charges the 2 pF C6 on SUN, so SU falls at
+least 0.7 µs after the reference is good. M22 is weak, so that SU falls in about 50 ns.
 
-At ss_cold the release comes late and VBP is still 39 mV from its final value 1 us after the fast ramp,
-because the reference current is lower there. The aux TIAs in this bench are ideal amplifiers with
-RF2 = 900 ohm and CF2 = 0.37 pF, so the CM error must be checked again in the receiver `startup` bench.
+The `startup` bench reads the LNTA current as the drop on the NMOS degeneration of one LNTA in each
+channel. Its figure `lnta_current_error_pct` is the largest distance of that current from its final
+value, from 1 µs after the end of each ramp, in percent of the final value, and reads 100 when the
+final drop is under 25 mV (0.5 mA).
+
+| corner | SU release after a 100 ns ramp | `cm_error_mv` | `lnta_current_error_pct` |
+|---|---|---|---|
+| tt | 7.9 µs | 3.06 | 0.77 |
+| ss_hot | 9.5 µs | 5.24 | 4.08 |
+| ss_cold | 9.8 µs | 4.97 | 4.51 |
+| ff_cold | 6.5 µs | 4.04 | 0.25 |
+
+The figures come from `signoff sim signoff/tiara.toml startup --corner CORNER --samples 0`
+(schematic), each the worst of the three ramps, which is the 100 ns ramp at every corner. The release
+times come from the same receiver deck with SU probed.
+
+The LNTA current lags at the slow corners because VBN, loaded by four 20 pF gates, settles with about
+0.35 µs. A 50 µs ramp at ff, 1.08 V and 85 °C, where M16 is strongest against the slope current
+(1.4 µA against 2 µA), keeps SU asserted to the end of the ramp and releases it 5.5 µs later.
+
+With the reference held dead (VN tied to VSS and M9 left out, a run at tt made for this check only),
+the LNTA drop ended at 0.7 mV, SU stayed high and `startup` printed `lnta_current_error_pct` = 100
+and `cm_error_mv` = 73.
+
+## GN behind VBN at ss_cold
+
+With only the PMOS switch M3 across the NMOS gate resistor, `startup` at ss_cold printed an LNTA
+current 15.7 % low 1 µs after the 100 ns ramp. GN started 50 mV under VBN and took 2 µs to catch up,
+because VBN is now 0.57 V and M3, with its n-well at VDD, is near threshold there. The NMOS M7 of
+`lnta` (4/0.5 µm, 7 kΩ at ss_cold) now conducts beside it, and the figure at ss_cold is 4.5 %.
+
+## SU not released at ss_cold
+
+With M14 0.5 µm wide and M15 20 µm wide, SU was still high 14 µs after the ramp at ss_cold. In weak
+inversion the narrow diode has a higher threshold, so M15 carried 211 times the diode current instead
+of 40 and outweighed M16 long after the ramp. M14 and M15 now use the same 1 µm fingers.
+
+## Release step at ff_cold
+
+With M7 of `lnta` at 20/0.5 µm, `startup` at ff_cold printed a `cm_error_mv` of 37.6. When SU fell,
+M7 dumped about 33 fC onto each NMOS gate (−2 mV), and the aux outputs stepped down by 15 mV before
+the common-mode loop pulled them back. M7 at 4/0.5 µm and the slow SU edge bring the step to 4 mV.

@@ -31,3 +31,22 @@ The sizes above were replaced when the LNTA was moved to 2 mA for noise (`lnta-n
 drops are now near 0.18 V, so VBP stays at 0.35 V and VBN at 0.65 V at ss_cold, and the NMOS keeps
 0.36 V of VDS against 0.13 V of Vdsat there (`benches/blocks/bias_loop.spice`). Short channels
 (0.3 um and 0.25 um) hold the widths to 200 um and 500 um.
+
+## Headroom of the 2.8 mA inverter
+
+The constant-gm bias raises the LNTA current where the mobility is low, so the hot corners at 1.08 V
+set the headroom. Rdeg is 50 Ω, and the held receiver's operating point (code 7) gives:
+
+| at 1.08 V, 85 °C | ss, wcs passives (ss_hot) | ff, typical passives |
+|---|---|---|
+| LNTA current | 2.77 mA | 3.36 mA |
+| I·Rdeg, NMOS | 0.154 V | 0.170 V |
+| VDS / Vdsat, NMOS | 0.339 / 0.176 V | 0.319 / 0.186 V |
+| VSD / Vdsat, PMOS | 0.435 / 0.213 V | 0.422 / 0.225 V |
+| lowest VSD of a `bias` PMOS (M23) | 0.466 V | 0.534 V |
+| lowest VDS of a `bias` NMOS mirror | 0.323 V (M30) | 0.296 V (M13) |
+| VSD of the common-mode pair (M10, M11) | 0.372, 0.360 V | 0.370, 0.351 V |
+
+M13 sits at the diode voltage of M29, 0.1 V above its Vdsat. In a first version of the common-mode
+output, M29 carried the full reference current and M10 kept only 0.294 V at ff, 1.08 V and 85 °C. M29
+now carries half of it into a six times mirror, which lowers its diode voltage.

@@ -1,4 +1,4 @@
-# LNTA noise and the 2 mA inverter
+# LNTA noise and transconductance
 
 ## Degeneration noise above the budget
 
@@ -9,9 +9,9 @@ the NMOS ones, 27 % from the PMOS and 14 % from the NMOS devices. With gm*Rdeg n
 adds about 4kT/gm in series with the input, so a larger resistor cannot help. Only more gm per device
 lowers it.
 
-## Fix
+## First fix: the 2 mA inverter
 
-The inverter now runs at 2 mA with about 22 mS per device and 92 ohm on each source. The channels stay
+The inverter then ran at 2 mA with about 22 mS per device and 92 ohm on each source. The channels stay
 at 0.3 um (NMOS) and 0.25 um (PMOS), because longer channels would need so much width that the gate
 divider and the node capacitance spoil the cancellation. The gates are AC-coupled with separate biases,
 so there is no threshold stacking to avoid.
@@ -25,10 +25,10 @@ so there is no threshold stacking to avoid.
 | R1, R2 | rppd 0.5/486 um, 250 kohm | 32 kHz corner, gate-bias noise near 2.5 ohm at 10 MHz |
 | M3, M4 | 20/0.13 um PMOS, 5/0.13 um NMOS | settle 20 pF to its bias line within 4 mV at 1 us (ss_cold) |
 
-`bias` scales its replica with the LNTA (1/40, 50 uA per branch at tt), so that each LNTA draws 1.96 mA
-at tt. The RF2 array and CF2 were scaled to the new Gm, as described in `rf2_trim-switch-position.md`.
+`bias` scaled its replica with the LNTA (1/40, 50 uA per branch at tt), so that each LNTA drew 1.96 mA
+at tt.
 
-## Results
+### Results of the 2 mA inverter
 
 The block figures come from `benches/blocks/lnta_gm.spice` (fixed 2 mA) and
 `benches/blocks/bias_loop.spice` (current set by `bias`, ideal aux TIAs).
@@ -58,3 +58,44 @@ At tt the LNTA pair still makes 74 % of the circuit noise at the combined output
 the devices and 33 % from the degeneration. Note that the bias current falls to about
 1.4 mA at the ss corners, because the reference is set by an rppd from VDD, so ss_hot has the lowest Gm
 and the highest NF.
+
+## NF above the limit at ss_hot with the reference at 290 K
+
+Once the noise figure's reference source made its noise at 290 K at every corner, `noise` at ss_hot
+printed 6.26 dB (code 5) against the specification's 6 dB. The (VDD − VGS)/R reference let the LNTA
+current fall to 1.38 mA there, so Gm was 10.55 mS (the LNTA alone at that current, with 120 Ω and 10 pF at its input),
+while the LNTA pair still made about 70 % of the circuit noise. Two changes fixed it:
+
+- `bias` now holds gm·Rdeg of the LNTA devices constant (see `bias-constant-gm.md`), so the current
+  rises where the mobility is low instead of falling with the supply.
+- The inverter is larger and runs at 2.8 mA at tt, with Rdeg cut to 50 Ω so that I·Rdeg stays at or
+  under 0.17 V at 1.08 V and 85 °C.
+
+| device | size | reason |
+|---|---|---|
+| M1 | 400/0.3 µm, 80 fingers of 5 µm | gm 37 mS at 2.8 mA (tt), 0.56 pF at the gate |
+| M2 | 600/0.25 µm, 120 fingers of 5 µm | gm 28 mS at 2.8 mA (tt), 0.84 pF at the gate |
+| R3, R4 | rppd 2/7.5 µm, 20 units in parallel | 50 Ω, gm·Rdeg near 1.8 (N) and 1.4 (P) at tt |
+| C1, C2 | MIM 115.5 µm square, 20 pF | 24 (PMOS) to 36 (NMOS) times the gate capacitance |
+| R1, R2 | rppd 0.5/486 µm, 250 kΩ | 32 kHz corner |
+| M3, M7 | 20/0.13 µm PMOS, 4/0.5 µm NMOS | VBN switch, see `bias-startup.md` |
+| M4 | 5/0.13 µm NMOS | VBP switch |
+| M5, M6 | 1/0.13 µm, 0.5/0.13 µm | local SU inverter |
+
+The PMOS keeps L = 0.25 µm, which gives 7 % more PMOS gm than 0.3 µm at the same width with a quarter
+less gate capacitance. A wider inverter (480/720 µm at L = 0.3 µm) gained only 2 % of Gm at the same
+current, against 15 % more input capacitance (the LNTA alone at tt and 2.8 mA). The current is bounded by power: `conv` at tt reads 36.7 mW with the four
+LNTAs at 3.4 mW each.
+
+| corner | LNTA current | Gm | gm·Rdeg N / P | VDS N | VSD P | NF DSB | code |
+|---|---|---|---|---|---|---|---|
+| tt | 2.82 mA | 21.3 mS | 1.85 / 1.42 | 0.40 V | 0.51 V | 4.44 dB | 7 |
+| ss_hot | 2.77 mA | 19.0 mS | 1.76 / 1.39 | 0.34 V | 0.43 V | 5.29 dB | 5 |
+| ss_cold | 1.73 mA | 19.2 mS | 1.70 / 1.30 | 0.40 V | 0.49 V | 4.05 dB | 5 |
+| ff_cold | 2.75 mA | 24.0 mS | 1.92 / 1.44 | 0.47 V | 0.60 V | 3.70 dB | 10 |
+
+Gm comes from `benches/blocks/bias_loop.spice`, the operating point from the held receiver, and NF and
+code from `signoff sim signoff/tiara.toml noise --corner CORNER --samples 0` (schematic, folding
+1 + 1/4.3 applied to the held-phase estimate). The worst NF of the six crossings is 5.06 dB (ff, 1.08 V,
+85 °C). At ss_hot the LNTA pair still makes about 60 % of the circuit noise, more than half of it from the
+degeneration resistors.

@@ -3,21 +3,21 @@
 ## Design
 
 RF2 is a fixed rppd branch in parallel with four binary-weighted rppd branches, each closed by an lv
-NMOS switch. With the 2 mA LNTA (Gm near 12.6 mS at tt) the cancellation condition
-RF2 = RF1/(RES*Gm) asks for about 900 ohm, with RF1 = 1.33 kohm and RES = 2(RS + RSW) near 115 ohm.
-The first-cut array was scaled by 0.406 with its ratios kept, and CF2 follows from
-RF2*CF2 = RF1*CF1 - RES*(CN + C_lnta), with C_lnta = 0.93 pF at the baseband node
-(`benches/blocks/lnta_gm.spice`, tt).
+NMOS switch. The array was first scaled to the 2 mA LNTA (Gm near 12.6 mS at tt, about 900 Ω at the
+null), and then to the 2.8 mA LNTA (21.5 mS, 507 Ω at the tt null) with its centre moved as described
+in `rf2_trim-centre.md`. The switches were widened with their branches, so that each keeps the same
+share of its branch.
 
 | item | size | value at tt |
 |---|---|---|
-| R0 | rppd 5/22.6 um | 1.19 kohm |
-| RB0 to RB3 | rppd 0.5, 1, 2, 4/55.1 um | 28.8 kohm divided by 1, 2, 4, 8 |
-| MS0 to MS3 | lv NMOS 10, 20, 40, 80/0.5 um | Ron near 2 % of its branch at ss_cold |
-| CF2 (in `tia_aux`) | MIM 15.7 um square | 0.37 pF |
+| R0 | rppd 8.5/21.0 µm | 650 Ω |
+| RB0 to RB3 | rppd 0.85, 1.7, 3.4, 6.8/51.2 µm | 15.6 kΩ divided by 1, 2, 4, 8 |
+| MS0 to MS3 | lv NMOS 17, 34, 68, 136/0.5 µm | Ron 2.4 % of its branch at ss_cold |
+| CF2 (in `tia_aux`) | MIM 16.7 µm square | 0.42 pF |
 
-RF2 runs from 1.19 kohm (code 0) to 0.74 kohm (code 15) at tt, with 895 ohm at code 8. Every step is
-between 2.6 % and 4.0 % at tt, ss_cold, ss_hot and ff_cold (`benches/blocks/rf2_trim_codes.spice`).
+RF2 runs from 650 Ω (code 0) to 403 Ω (code 15) at tt, with 490 Ω at code 8. At code 15 and ss_cold,
+the MSB switch costs 0.19 of an LSB step and the LSB switch 0.02 (`benches/blocks/rf2_trim_codes.spice`,
+which prints `switch0_lsb` to `switch3_lsb`), so each stays under a quarter of a step.
 
 ## Switch position
 
