@@ -256,7 +256,7 @@ corner each.
      - The LNTA current was (VDD − VGS)/R of an rppd: 1.38 mA at ss_hot, 1.96 mA at tt and 2.73 mA at
        ff_cold. ss_hot set the worst NF, and at ff_cold the trim's null lay past code 15.
      - Blocks ``nf_dsb`` once D1 is fixed; trim range
-     - A constant-gm reference in ``bias`` and a larger LNTA (R24 to R29)
+     - A constant-gm reference in ``bias`` and a larger LNTA (R24 to R30)
      - ``nf_dsb`` at every corner; own row ``trim_code`` (code found within 1 to 14)
    * - D3
      - The main TIA loop's phase fell to −164° at 33.5 MHz with 16.7 dB of loop gain at ss_cold, while
@@ -264,3 +264,66 @@ corner each.
      - Risk
      - CC 0.5 pF and a 1.25 times wider feedforward inverter (``doc/notes/opamp3-inband-dip.md``)
      - ``loop`` prints the least in-band margin of every TIA loop; own row ``inband_margin`` (at least 30°)
+
+Review of the constant-gm bias and the larger LNTA
+--------------------------------------------------
+
+With the noise figure's reference at 290 K, the NF at ss_hot was 6.26 dB, because the
+(VDD − VGS)/R bias let the LNTA current fall to 1.38 mA there, and the trim's null at ff_cold lay past
+code 15. The plan moved the LNTA to a constant-gm bias with more Gm. A fresh reviewer worked the change
+through before design work. The figures in the failing cases are the reviewer's estimates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 15 25 15
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R24
+     - 1.5 to 1.6 times the previous Gm misses 5.5 dB at ss_hot, because the coupling divider loses more
+       with wider gates.
+     - Blocks the 5.5 dB schematic budget of ``nf_dsb``
+     - At least 1.75 times the previous Gm at ss_hot: 400/0.3 µm and 600/0.25 µm at 2.8 mA (tt), each
+       20 pF coupling at least nine times its gate
+     - ``nf_dsb`` at every corner
+   * - R25
+     - Above 0.19 V across Rdeg a PMOS or mirror falls under 0.3 V of VSD at 1.08 V and 85 °C and
+       enters triode at ss_hot.
+     - Risk to gain, NF and IIP3 at ss_hot
+     - Rdeg 50 Ω; the common-mode pair's drains on diodes
+     - ``doc/notes/lnta-headroom.md``; ``conv`` and ``noise`` at ss_hot
+   * - R26
+     - Gm tracking 1/R removes only about 7 % of the drift of the null at ff_cold.
+     - Blocks the code range at ff_cold
+     - The rest is RF1 (rppd) against the off-chip source resistance and the lower RSW; the array's centre
+       moved by about 2.4 codes
+     - The code found by ``noise`` at every corner, within 1 to 14
+   * - R27
+     - A reference stuck at zero gives VBN = 0, the common-mode loop turns the PMOS off, and ``startup``
+       still passes with a dead LNTA.
+     - False pass of ``cm_settle``
+     - A start-up of the reference's own; SU held while the reference is not running; ``startup``
+       reads the LNTA current
+     - ``startup`` prints ``lnta_current_error_pct``, 100 for a dead LNTA
+   * - R28
+     - The reference reaches its full current only above about 0.85 to 0.94 V, so the LNTA couplings
+       start far off.
+     - Blocks ``cm_settle`` after slow ramps
+     - SU is released only after the ramp, once the reference is good, and after a settling time
+     - ``lnta_current_error_pct`` and ``cm_settle`` after ramps of 100 ns, 5 µs and 50 µs
+   * - R29
+     - RF2 falls by about 1.5 times with the larger Gm, so the LSB step falls to about 18 Ω, and the
+       previous trim switches would take more than a quarter of a step at ss_cold.
+     - Risk to ``rf2_step_min`` and ``pm_aux``
+     - The switches were rescaled with RF2 (17 µm to 136 µm at L = 0.5 µm); the largest costs 0.19 of a
+       step at ss_cold
+     - Own rows ``rf2_step_min`` and ``rf2_step_max``; ``pm_aux`` at all 16 codes
+   * - R30
+     - The new in-band margin row fails as soon as it lands: the main loop's phase reaches −164° at
+       33.5 MHz with 16.7 dB of loop gain at ss_cold, 16° of margin against 30°.
+     - The own row ``inband_margin`` fails
+     - The op-amp was reworked first (D3)
+     - Own row ``inband_margin`` at every corner
