@@ -424,12 +424,12 @@ proc opamp3 {} {
 }
 
 proc rf2_trim {} {
-    set r0_w 5.0
-    set r0_l 22.6
-    set bit_w {0.5 1.0 2.0 4.0}
-    set bit_l 55.1
-    set switch_fingers {2 4 8 16}
-    set switch_w 5.0
+    set r0_w 8.5
+    set r0_l 21.0
+    set bit_w {0.85 1.7 3.4 6.8}
+    set bit_l 51.2
+    set switch_fingers {4 8 16 32}
+    set switch_w 4.25
     set switch_l 0.5
     set column_gap 0.8
 
@@ -608,7 +608,7 @@ proc tia_main {} {
 }
 
 proc tia_aux {} {
-    set cf2_side 15.7
+    set cf2_side 16.7
     set route_w 1.0
 
     lassign [need opamp3] amp_w amp_h
@@ -617,7 +617,6 @@ proc tia_aux {} {
     place opamp3 xamp 0 0
     lassign [child_pin opamp3 IN 0 0] in_x1 in_y1 in_x2 in_y2
     lassign [child_pin opamp3 OUT 0 0] out_x1 out_y1 out_x2 out_y2
-    set width $amp_w
 
     # CF2 as two halves at the outer (left) edge, one low and one high
     set half_l [expr {$cf2_side / 2.0}]
@@ -625,6 +624,7 @@ proc tia_aux {} {
     set trim_x [expr {[dict get $low edge] + 0.9}]
     set trim_y [expr {$amp_h + 0.6}]
     place rf2_trim xrf2 $trim_x $trim_y
+    set width [expr {max($amp_w, $trim_x + $trim_w + 3.0)}]
     set height [expr {$trim_y + $trim_h}]
     set high [mim xcf2b 0 [expr {$height - 2.1 - $half_l}] $cf2_side $half_l]
 
@@ -636,6 +636,9 @@ proc tia_aux {} {
     }
     rect metal2 [expr {$width - 2.0}] [expr {$amp_h - 0.55}] [expr {$width - 1.4}] $height
     pin VSS 8 metal2 0 0 $width 0.55
+
+    # run the op-amp's VDD rail out to the strap, since the trim is wider
+    rect metal2 [expr {$amp_w - 0.5}] [expr {$amp_h - 0.55}] $width $amp_h
 
     # VSS strap under the right end of the trim, clear of the op-amp's Metal3
     set strap_x [expr {$trim_x + $trim_w - 1.9}]
@@ -763,18 +766,19 @@ proc combiner {} {
 }
 
 proc lnta {} {
-    # Sizes, with MOS w per finger. R1 and R2 are drawn as series segments,
-    # and R3, R4 and the MIMs as parallel units.
-    set m1 {w 5.0 l 0.3 nf 40}
-    set m2 {w 5.0 l 0.25 nf 100}
+    # Sizes, with MOS w per finger and R3 and R4 w per unit. R1 and R2 are
+    # drawn as series segments, and the MIMs as parallel units.
+    set m1 {w 5.0 l 0.3 nf 80}
+    set m2 {w 5.0 l 0.25 nf 120}
     set m3 {w 5.0 l 0.13 nf 4}
     set m4 {w 5.0 l 0.13 nf 1}
     set m5 {w 1.0 l 0.13 nf 1}
     set m6 {w 0.5 l 0.13 nf 1}
+    set m7 {w 4.0 l 0.5 nf 1}
     set r1 {w 0.5 l 486.0 segments 12}
     set r2 {w 0.5 l 486.0 segments 12}
-    set r3 {w 20.0 l 6.8 units 1}
-    set r4 {w 20.0 l 6.8 units 3}
+    set r3 {w 2.0 l 7.5 units 20}
+    set r4 {w 2.0 l 7.5 units 20}
     set c1 {area 13340.25 units 16}
     set c2 {area 13340.25 units 16}
     set mim_columns 8
@@ -897,18 +901,24 @@ proc lnta {} {
     set sn_bottom [expr {$sn_top - 2.0}]
     rect metal1 [expr {[lindex $n_columns 0] - 0.13}] $sn_bottom [expr {[lindex $n_columns end] + 0.13}] $sn_top
 
-    # split R4 and R3 into parallel units, each strapped to its rail
+    # Place R4 and R3 as rows of units strapped to their rails. The R3 row is
+    # wider than M1, so its source bus is run out over the whole row. Give each
+    # row one EXTBlock box, because Magic refuses a command of more than 200
+    # arguments and a box for every unit would exceed that.
     foreach name {r4 r3} {
         set sizes [set $name]
         set units [dict get $sizes units]
-        set unit_w [expr {round([dict get $sizes w] / $units * 100.0) / 100.0}]
+        set unit_w [dict get $sizes w]
         set length [expr {[dict get $sizes l] + 2 * $head}]
         set span [expr {$units * $unit_w + ($units - 1) * 1.0}]
+        set left [expr {$row_centre - $span / 2.0}]
         set y [expr {$name eq "r4" ? $sp_top - 0.3 : $sn_bottom + 0.3 - $length}]
+        set bus [expr {$name eq "r4" ? $sp_bottom : $sn_bottom}]
+        rect metal1 $left $bus [expr {$left + $span}] [expr {$bus + 2.0}]
+        lappend bodies $left [expr {$y + $head}] [expr {$left + $span}] [expr {$y + $length - $head}]
         for {set u 0} {$u < $units} {incr u} {
-            set x [expr {$row_centre - $span / 2.0 + $u * ($unit_w + 1.0)}]
+            set x [expr {$left + $u * ($unit_w + 1.0)}]
             rppd x${name}_$u $x $y $unit_w [dict get $sizes l] 0 0
-            lappend bodies $x [expr {$y + $head}] [expr {$x + $unit_w}] [expr {$y + $length - $head}]
             if {$name eq "r4"} {
                 rect metal1 $x [expr {$y + $length - 0.3}] [expr {$x + $unit_w}] [expr {$height - 1.0}]
             } else {
@@ -1064,6 +1074,21 @@ proc lnta {} {
     lane_tap [dict get $lane_x SUB] [expr {$low_bottom - 2.3}] [expr {$drain + 0.13}]
     stripe metal2 $source 1.0 [expr {[dict get $s6 top] - 0.1}]
 
+    # place M7 over M4, gate dropped to the SU line
+    set m7_bottom [expr {$low_top + 2.0}]
+    set s7 [plain_mos xm7 sg13_lv_nmos $switch_left [expr {$m7_bottom - 0.37}] $m7 bottom]
+    set s7_top [dict get $s7 top]
+    lassign [dict get $s7 columns] drain source
+    set gate [expr {($drain + $source) / 2.0}]
+    rect metal1 [expr {$gate - 0.15}] [expr {$low_top + 0.14}] [expr {$gate + 0.15}] [expr {$m7_bottom - 0.14}]
+
+    # connect M7 drain to VBN on metal1, source to GN on metal2
+    stripe metal1 $drain [expr {$s7_top - 0.5}] [expr {$s7_top + 0.9}]
+    lane_tap [dict get $lane_x VBN] [expr {$s7_top + 0.7}] [expr {$drain + 0.13}]
+    stripe metal2 $source [expr {$s7_top - 0.5}] [expr {$s7_top + 1.7}]
+    set lane [dict get $lane_x GN]
+    rect metal2 [expr {$lane - 0.2}] [expr {$s7_top + 1.3}] [expr {$source + 0.1}] [expr {$s7_top + 1.7}]
+
     # vertical lanes on metal2
     set lane_ends [dict create \
         VBN [list 2.6 [expr {$s3_top + 0.7}]] \
@@ -1071,7 +1096,7 @@ proc lnta {} {
         SU [list 2.6 [expr {$top_bottom - 1.2}]] \
         SUB [list [expr {$low_bottom - 2.3}] [expr {$top_bottom - 0.32}]] \
         GP [list [expr {$low_bottom - 1.5}] $gp_y] \
-        GN [list $gn_y [expr {$s3_top + 1.5}]]]
+        GN [list [expr {$s7_top + 1.5}] [expr {$s3_top + 1.5}]]]
     dict for {net ends} $lane_ends {
         set x [dict get $lane_x $net]
         wire metal2 $x [lindex $ends 0] $x [lindex $ends 1] 0.4
