@@ -6,7 +6,7 @@
 .temp 27
 .param supply=1.2
 
-.include ../../build/netlist/opamp3.spice
+.include ../../build/netlist/slice.spice
 
 vdd vdd 0 {supply}
 vss vss 0 0

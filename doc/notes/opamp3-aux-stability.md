@@ -36,5 +36,6 @@ the Miller capacitor to 0.7 pF, which keeps 36.6 dB of op-amp gain at 30 MHz at 
 | feedforward | 16 | 0.35 µm |
 
 Rz is 650 Ω, above 1/gm2 at ss_cold (about 620 Ω for 4 units), and the ff_cold loop keeps 83° with
-it. You can find the resulting margins in `benches/blocks/tia_main_loop.spice` and
-`benches/blocks/tia_aux_loop.spice`, run at tt, ss_cold, ss_hot and ff_cold.
+it. Those margins came from block decks of the two TIAs, run at tt, ss_cold, ss_hot and ff_cold. The
+decks held hand copies of the cells and were removed; the `loop` bench covers both loops in the
+receiver. The Miller capacitor and the feedforward stage changed later (`opamp3-inband-dip.md`).

@@ -32,6 +32,7 @@ the feedback network.
 | op-amp input end | 74.9 deg | 70.8 deg |
 | output end | 55.6 deg | 59.6 deg |
 
-These margins come from `benches/blocks/tia_aux_loop.spice` (LNTA output stood in by 1.5 kohm and
-0.9 pF), with the output-end variant made by editing a copy of the netlist. The worst code is 15 in
+These margins came from a block deck of tia_aux (LNTA output stood in by 1.5 kohm and 0.9 pF), with
+the output-end variant made by editing a copy of the netlist. That deck held a hand copy of the cell
+and was removed; the `loop` bench now breaks the aux loops inside the receiver's own netlist. The worst code is 15 in
 both positions. The IIP3 gain of the new position was not simulated here.
