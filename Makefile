@@ -40,6 +40,12 @@ build/extracted/slice.spice: build/layout/slice.gds build/netlist/slice.spice la
 	signoff extract signoff/slice.toml slice --to build/extracted/magic
 	$(TCLSH) layout/fingers.tcl build/extracted/magic/slice.spice $@
 
+# Picture of the drawn slice for the README, written by KLayout in the kit's colours
+PYTHON_EXE ?= python3
+.PHONY: picture
+picture: build/layout/slice.gds
+	$(PYTHON_EXE) layout/picture.py $< doc/slice_layout.png 1400
+
 clean:
 	rm -rf build
 
