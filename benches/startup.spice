@@ -1,5 +1,6 @@
 rx start-up from a supply ramp with the LO static
-.include spice/rx.spice
+* benches/startup.tcl fills in the corner, the cells and rx, and the LNTA source nodes of the slice's view
+@PREAMBLE@
 .param tramp=100n
 
 xrx rfp rfn lo0 lo1 lo2 lo3 outip outin outqp outqn d0 d1 d2 d3 vdd 0 rx
@@ -74,7 +75,7 @@ foreach ramp 100n 5u 50u
 
   * LNTA current read as the drop on its NMOS degeneration, in both channels
   let lnta_err = 0
-  foreach node xrx.xcore.xslice_i.xlnta_p.sn xrx.xcore.xslice_q.xlnta_n.sn
+  foreach node @LNTA_SOURCE_I@ @LNTA_SOURCE_Q@
     let drop = v($node)
     let final = mean(drop * tail) / mean(tail)
     let node_err = vecmax(abs(drop - final) * late) / (abs(final) + 1e-9)
