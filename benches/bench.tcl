@@ -65,22 +65,18 @@ proc bench::preamble {} {
         ".param vdd=$bench::vdd"] \n]
 }
 
-# Write a deck into the run folder, run ngspice on it and check its log
-proc bench::run {name text} {
+# Write a deck into the run folder and return its path
+proc bench::write_deck {name text} {
     variable dir
     set deck [file join $dir $name.spice]
-    set log [file join $dir $name.log]
     set handle [open $deck w]
     puts $handle $text
     close $handle
+    return $deck
+}
 
-    set here [pwd]
-    cd $dir
-    try {
-        set status [catch {exec ngspice -b $deck << "" > $log 2>@1} message]
-    } finally {
-        cd $here
-    }
+# Fail on an ngspice log that reports an error, or on a non-zero exit
+proc bench::check_log {name log status message} {
     set handle [open $log r]
     set output [read $handle]
     close $handle
@@ -92,7 +88,52 @@ proc bench::run {name text} {
     if {$status} {
         error "bench: ngspice exited with an error on $name: $message (see $log)"
     }
+}
+
+# Write a deck into the run folder, run ngspice on it and check its log
+proc bench::run {name text} {
+    variable dir
+    set deck [write_deck $name $text]
+    set log [file join $dir $name.log]
+
+    set here [pwd]
+    cd $dir
+    try {
+        set status [catch {exec ngspice -b $deck << "" > $log 2>@1} message]
+    } finally {
+        cd $here
+    }
+    check_log $name $log $status $message
     return $log
+}
+
+# Run several decks at once, one single-threaded ngspice each, given as a dict of
+# name and deck text; wait for all of them, check every log and return the logs in order
+proc bench::run_together {decks} {
+    variable dir
+    set pipes {}
+    dict for {name text} $decks {
+        set deck [write_deck $name $text]
+        set log [file join $dir $name.log]
+        # the shell prints only ngspice's exit status, so no pipe can fill up
+        set script {cd "$1" && ngspice -b "$2" < /dev/null > "$3" 2>&1; echo $?}
+        lappend pipes $name $log [open |[list sh -c $script sh $dir $deck $log] r]
+    }
+    set logs {}
+    foreach {name log pipe} $pipes {
+        set printed [string trim [read $pipe]]
+        set status [catch {close $pipe} message]
+        if {!$status && ![string is integer -strict $printed]} {
+            set status 1
+            set message "no exit status was printed"
+        } elseif {!$status && $printed != 0} {
+            set status 1
+            set message "exit status $printed"
+        }
+        check_log $name $log $status $message
+        lappend logs $log
+    }
+    return $logs
 }
 
 # Return the value printed as 'name = number' in an ngspice log

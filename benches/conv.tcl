@@ -22,7 +22,7 @@ lassign [held::reference] rsw rsw_held rsw_switching vg vcm
 lassign [held::search $rsw] code
 
 # Return the transient deck of rx at one LO frequency, with a tone at each IF given
-proc conv_deck {lo_freq code vg ifs} {
+proc conv_deck {name lo_freq code vg ifs} {
     global settle window tone_dbm
     set emf [expr {sqrt(8.0 * 100.0 * 1e-3 * 10.0 ** ($tone_dbm / 10.0))}]
     set vdd $bench::vdd
@@ -48,16 +48,14 @@ proc conv_deck {lo_freq code vg ifs} {
 
     lappend lines ".options method=gear reltol=1e-4" ".control" "set num_threads=1"
     lappend lines "tran 5p [expr {$settle + $window}] $settle" "linearize"
-    lappend lines "wrdata conv.txt v(rfp) v(rfn) i(vsense) v(outip) v(outin) v(outqp) v(outqn) v(xrx.g0) v(xrx.g1) v(xrx.g2) v(xrx.g3) v(xrx.vg) i(vdd)"
+    lappend lines "wrdata $name.txt v(rfp) v(rfn) i(vsense) v(outip) v(outin) v(outqp) v(outqn) v(xrx.g0) v(xrx.g1) v(xrx.g2) v(xrx.g3) v(xrx.vg) i(vdd)"
     lappend lines ".endc" ".end"
     return [join $lines \n]
 }
 
-# Return the waveforms of one transient run, as a dict of lists
-proc conv_waves {lo_freq code vg ifs} {
-    bench::progress "transient at [expr {$lo_freq / 1e9}] GHz LO, code $code, tones at $ifs Hz"
-    bench::run conv [conv_deck $lo_freq $code $vg $ifs]
-    set columns [meas::read_columns [file join $bench::dir conv.txt] 26]
+# Return the waveforms written by the transient deck of that name, as a dict of lists
+proc conv_read {deck} {
+    set columns [meas::read_columns [file join $bench::dir $deck.txt] 26]
     set times [lindex $columns 0]
     set names {rfp rfn iin outip outin outqp outqn g0 g1 g2 g3 vg idd}
     foreach name $names index {1 3 5 7 9 11 13 15 17 19 21 23 25} {
@@ -71,10 +69,17 @@ proc conv_waves {lo_freq code vg ifs} {
     return [array get wave]
 }
 
-# Return the figures of one single-tone run as a dict
-proc conv_run {lo_freq code vg} {
+# Return the waveforms of one transient run, as a dict of lists
+proc conv_waves {lo_freq code vg ifs} {
+    bench::progress "transient at [expr {$lo_freq / 1e9}] GHz LO, code $code, tones at $ifs Hz"
+    bench::run conv [conv_deck conv $lo_freq $code $vg $ifs]
+    return [conv_read conv]
+}
+
+# Return the figures of one single-tone run, from its waveforms, as a dict
+proc conv_figures {lo_freq waves} {
     global if_freq settle window
-    array set wave [conv_waves $lo_freq $code $vg [list $if_freq]]
+    array set wave $waves
     set times $wave(time)
     set t0 $settle
     set t1 [expr {$settle + $window}]
@@ -119,13 +124,19 @@ if {$mode eq "twotone"} {
     return
 }
 
-set figures [conv_run 1e9 $code $vg]
 if {$mode eq "2g"} {
-    set fast [conv_run 2e9 $code $vg]
+    # the 1 GHz and 2 GHz transients are independent, so they run at once
+    bench::progress "transients at 1 and 2 GHz LO at once, code $code, tone at $if_freq Hz"
+    bench::run_together [dict create \
+        conv1g [conv_deck conv1g 1e9 $code $vg [list $if_freq]] \
+        conv2g [conv_deck conv2g 2e9 $code $vg [list $if_freq]]]
+    set figures [conv_figures 1e9 [conv_read conv1g]]
+    set fast [conv_figures 2e9 [conv_read conv2g]]
     bench::figure gain_1g_db [dict get $figures gain_db]
     bench::figure gain_2g_db [dict get $fast gain_db]
     bench::figure gain_delta_db [expr {abs([dict get $fast gain_db] - [dict get $figures gain_db])}]
 } else {
+    set figures [conv_figures 1e9 [conv_waves 1e9 $code $vg [list $if_freq]]]
     bench::figure code $code %d
     dict for {name value} $figures {
         bench::figure $name $value

@@ -327,3 +327,40 @@ through before design work. The figures in the failing cases are the reviewer's 
      - The own row ``inband_margin`` fails
      - The op-amp was reworked first (D3)
      - Own row ``inband_margin`` at every corner
+
+Findings of the runs on the extracted slice
+-------------------------------------------
+
+These came from runs, not from a reviewer: the first ``make crossed`` (commit 8e6c0d8) and the first
+CI run with the slice's layout (commit 7a77b59).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 15 25 15
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - ``startup`` read the LNTA current at ``xrx.xcore.xslice_i.xlnta_p.sn``, a node of the slice's
+       schematic only; on the extracted slice ngspice refused the vector and every crossing gave no value.
+     - Blocks ``cm_settle`` and ``lnta_start`` on the extraction
+     - ``startup`` is a command bench that names the node as the slice's view has it
+       (``doc/notes/crossed-corners.md``)
+     - ``startup`` at every corner in CI; the crossings in ``doc/notes/crossed-corners.md``
+   * - E2
+     - The planted fault ``short_rhp_zero`` patched the schematic only; the extraction of the unpatched
+       layout no longer matched it, ``pm_aux`` gave no value and the fault was not caught.
+     - Blocks the fault check
+     - The patch shorts RZ in the schematic and in ``layout/slice.tcl``; the fault rebuilds the layout and
+       its extraction (``doc/notes/fault-rhp-zero-layout.md``)
+     - The fault ``short_rhp_zero`` in ``signoff/tiara.toml``
+   * - E3
+     - ``conv2g`` ran its 1 GHz and 2 GHz transients one after the other and had not finished after
+       30 minutes at tt, so ``gain_2ghz`` gave no value.
+     - Blocks the stretch row ``gain_2ghz``
+     - The two transients run at once, one ngspice each, with a 60-minute limit
+       (``doc/notes/conv2g-time.md``)
+     - ``gain_2ghz`` at tt

@@ -29,72 +29,101 @@ Every active circuit except the LO drivers works at baseband, built from inverte
 
 ## Results
 
-The table comes from the CI run of commit 1528c66 (`.ci/run` on a clean clone, `signoff run
-signoff/tiara.toml`, 1843 s on 8 cores), on the schematic of every cell at the four locked corners: tt
-(1.2 V, 27 °C), ss_hot (1.08 V, 85 °C), ss_cold (1.08 V, −40 °C) and ff_cold (1.32 V, −40 °C). Its
-verdict is SIGNOFF OPEN, because the model rows are not built yet (see `signoff/pending`).
+The table comes from the CI run of commit @COMMIT@ (`.ci/run` on a clean clone, @WALL@ on 8 cores),
+at the four locked corners: tt (1.2 V, 27 °C), ss_hot (1.08 V, 85 °C, passives wcs), ss_cold (1.08 V,
+−40 °C, wcs) and ff_cold (1.32 V, −40 °C, bcs). The I slice is simulated from its layout, extracted with
+its wiring capacitance, in both channels of the receiver (the Q slice is the same cell). The mixer, the
+LO drivers and `bias` are the schematic with estimated wire loads. The verdict of `signoff run
+signoff/tiara.toml` is SIGNOFF OPEN, because the model rows are not built yet (see `signoff/pending`);
+`signoff run signoff/slice.toml` gives SIGNOFF PASS.
 
-| row | limit | worst | at | bench | status |
-|---|---|---|---|---|---|
-| `function_tt` conversion gain at tt | 17 to 23 dB | 19.6 dB | tt | `conv` | met |
-| `conv_gain` conversion gain, I output | 17 to 23 dB | 18.94 dB | ss_cold | `conv` | met |
-| `conv_gain_q` conversion gain, Q output | 17 to 23 dB | 18.96 dB | ss_cold | `conv` | met |
-| `iq_phase` Q against I | 85° to 95° | 89.99° | ss_cold | `conv` | met |
-| `s11` at LO+20 MHz | ≤ −10 dB | −14.73 dB | ss_cold | `conv` | met |
-| `power` at 1 GHz LO, LO drivers included | ≤ 40 mW | 30.54 mW | tt | `conv` | met |
-| `gate_dc` LO gate mean against VG | ≤ 10 mV | 0.10 mV | ff_cold | `conv` | met |
-| `nf_dsb` DSB NF at 10 MHz (estimate) | ≤ 6 dB | 5.64 dB | ss_hot | `noise` | met |
-| `rb_cancel` RB noise cancellation | ≥ 12 dB | 36.05 dB | ss_hot | `noise` | met |
-| `rb_cancel_mismatch` 20 fixed-seed samples | ≥ 12 dB | 40.44 dB | tt sample 19 | `noise` | met |
-| `rf2_step_min` smallest RF2 step | ≥ 1 % | 2.56 % | ss_hot | `noise` | met |
-| `rf2_step_max` largest RF2 step | ≤ 5 % | 4.01 % | ff_cold | `noise` | met |
-| `pm_main` main TIA loops | ≥ 50° | 66.0° | ss_hot | `loop` | met |
-| `pm_aux` aux TIA loops, all 16 codes | ≥ 50° | 68.7° | ss_cold | `loop` | met |
-| `pm_cm` bias common-mode loop | ≥ 50° | 97.7° | ff_cold | `loop` | met |
-| `cm_settle` output common mode after ramps of 100 ns, 5 µs, 50 µs | ≤ 50 mV | 10.4 mV | ff_cold | `startup` | met |
-| `gain_2ghz` (stretch) gain at 2 GHz against 1 GHz | ≤ 2 dB | 0.53 dB | tt | `conv2g` | met |
-| `iip3`, `iip3_wide` (stretch), `model_gain_error` | | | | `model` | not built yet |
+| row | limit | worst | at | bench | view | status |
+|---|---|---|---|---|---|---|
+| `function_tt` conversion gain at tt | 17 to 23 dB | 19.54 dB | tt | `conv` | extracted I slice | met |
+| `conv_gain` conversion gain, I output | 17 to 23 dB | 18.93 dB | ss_cold | `conv` | extracted I slice | met |
+| `conv_gain_q` conversion gain, Q output | 17 to 23 dB | 18.95 dB | ss_cold | `conv` | extracted I slice | met |
+| `iq_phase` Q against I | 85° to 95° | 89.99° | ss_cold | `conv` | extracted I slice | met |
+| `s11` at LO+20 MHz | ≤ −10 dB | −14.80 dB | ss_cold | `conv` | extracted I slice | met |
+| `power` at 1 GHz LO, LO drivers included | ≤ 40 mW | 36.75 mW | tt | `conv` | extracted I slice | met |
+| `gate_dc` LO gate mean against VG | ≤ 10 mV | 0.10 mV | ff_cold | `conv` | extracted I slice | met |
+| `nf_dsb` DSB NF at 10 MHz (estimate), source at 290 K | ≤ 6 dB | 5.29 dB | ss_hot | `noise` | extracted I slice | met |
+| `rb_cancel` RB noise cancellation | ≥ 12 dB | 38.6 dB | ss_hot | `noise` | extracted I slice | met |
+| `rb_cancel_mismatch` 20 fixed-seed samples | ≥ 12 dB | 41.2 dB | tt sample 19 | `noise` | extracted I slice | met |
+| `trim_code` RF2 code found | 1 to 14 | 5 | ss_hot | `noise` | extracted I slice | met |
+| `rf2_step_min` smallest RF2 step | ≥ 1 % | 2.52 % | ss_hot | `noise` | extracted I slice | met |
+| `rf2_step_max` largest RF2 step | ≤ 5 % | 3.95 % | ff_cold | `noise` | extracted I slice | met |
+| `pm_main` main TIA loops | ≥ 50° | 88.1° | ff_cold | `loop` | extracted I slice | met |
+| `pm_aux` aux TIA loops, all 16 codes | ≥ 50° | 63.8° | ss_cold | `loop` | extracted I slice | met |
+| `inband_margin` least 180° + phase where the loop gain exceeds 1 | ≥ 30° | 37.8° | ss_hot | `loop` | extracted I slice | met |
+| `pm_cm` bias common-mode loop | ≥ 50° | 84.9° | ff_cold | `loop` | extracted I slice | met |
+| `cm_settle` output common mode after ramps of 100 ns, 5 µs, 50 µs | ≤ 50 mV | 5.25 mV | ss_hot | `startup` | extracted I slice | met |
+| `lnta_start` LNTA current 1 µs after the ramps | ≤ 10 % | 4.78 % | ss_cold | `startup` | extracted I slice | met |
+| `gain_2ghz` (stretch) gain at 2 GHz against 1 GHz | ≤ 2 dB | @G2@ | tt | `conv2g` | extracted I slice | @G2S@ |
+| `slice_main_gain` slice alone, main path at 20 MHz | 13 to 16.5 dB | 14.0 dB | ff_cold | `slice_gain` | extracted I slice | met |
+| `iip3`, `iip3_wide` (stretch), `model_gain_error` | | | | `model` | model | not built yet |
 
 The same run gives these figures at each corner.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|
-| RF2 code found by the trim search | 9 | 8 | 5 | 15 | `noise`, `conv`, `loop` |
-| conversion gain, I output (dB) | 19.60 | 18.94 | 18.98 | 19.39 | `conv` |
-| S11 (dB) | −17.64 | −14.73 | −14.87 | −16.32 | `conv` |
-| supply power (mW) | 30.54 | 13.96 | 16.40 | 58.13 | `conv` |
-| DSB NF, folding 1 + 1/4.3 applied (dB) | 5.17 | 5.36 | 5.64 | 4.87 | `noise` |
-| RB cancellation (dB) | 40.7 | 39.0 | 36.1 | 45.2 | `noise` |
-| switch resistance, held / switching (Ω) | 7.6 / 11.3 | 9.8 / 13.5 | 10.9 / 14.5 | 5.9 / 10.5 | `noise` |
-| largest output offset from VCM (mV) | 6.6 | 1.5 | 5.5 | 8.6 | `noise` |
-| op-amp gain at 30 MHz in the main TIA (dB) | 47.4 | 43.3 | 40.5 | 53.1 | `loop` |
+| RF2 code found by the trim search | 7 | 5 | 5 | 10 | `noise`, `conv`, `loop` |
+| conversion gain, I output (dB) | 19.54 | 18.93 | 18.96 | 19.42 | `conv` |
+| S11 (dB) | −17.33 | −14.80 | −15.00 | −16.17 | `conv` |
+| supply power (mW) | 36.75 | 16.09 | 23.30 | 62.86 | `conv` |
+| DSB NF, folding 1 + 1/4.3 applied (dB) | 4.44 | 4.05 | 5.29 | 3.70 | `noise` |
+| RB cancellation (dB) | 46.2 | 40.9 | 38.6 | 45.1 | `noise` |
+| switch resistance, held / switching (Ω) | 7.6 / 11.3 | 9.8 / 13.5 | 10.9 / 14.6 | 5.9 / 10.5 | `noise` |
+| largest output offset from VCM (mV) | 7.2 | 4.1 | 1.5 | 10.9 | `noise` |
+| pm_main / pm_aux / least in-band margin (°) | 125.5 / 66.4 / 64.0 | 90.7 / 63.8 / 38.4 | 90.6 / 71.5 / 37.8 | 88.1 / 65.0 / 60.8 | `loop` |
+| op-amp gain at 30 MHz in the main TIA (dB) | 48.9 | 45.1 | 42.4 | 54.4 | `loop` |
 
-The transistor two-tone record (`make twotone`, tt, schematic, −30 dBm tones at LO+20 and LO+30 MHz,
-100 ns coherent window) gives an input IP3 of +12.1 dBm from the I output, with IM3 84 dB below the
-tones. The same deck with −20 dBm tones gives +5.8 dBm, because IM3 then grows by 42.5 dB for the 10 dB
-step, so fifth-order terms take over near full swing. The model's IIP3 row and its comparison with this
-record wait for the model.
+The drawn I slice measures 746.8 µm × 195.9 µm (`slice.area_um2` = 146,336 µm²). The + and − halves are
+mirror images about the vertical axis, the MIM capacitors (LNTA couplings, CF1, CF2) sit at the outer
+edges, and the combiner on the axis is interdigitated. The picture is written by `make picture`.
 
-Note that the trim search ends at code 15, the end of the range, at ff_cold. The cancellation there is
-still 45 dB, but the range has no margin left at that corner.
+![I slice layout](doc/slice_layout.png)
 
-Every figure above comes from the run named in its row: the bench, the corner and the view (schematic
-means the xschem cells netlisted as transistors, with estimated wire loads). Noise figures are `.noise`
-estimates of a clocked circuit with phase 0 held on, with the four-path folding applied as the factor
-1 + 1/4.3, and they say so. The `noise`, `loop` and `conv` benches first find the RF2 code by the least RB
-noise at the combined output (coarse then fine), as the start-up trim would.
+The crossings of process, passives, supply and temperature are recorded in
+`doc/notes/crossed-corners.md` (`make crossed`, outside CI).
+
+The transistor two-tone record (`make twotone`) was last run on the schematic of the first LNTA and
+op-amp, which have since changed, so its IIP3 of +12.1 dBm no longer describes this design. It stays
+open with the model rows.
+
+Every figure above comes from the run named in its row: the bench, the corner and the view. Noise
+figures are `.noise` estimates of a clocked circuit with phase 0 held on, with the four-path folding
+applied as the factor 1 + 1/4.3 and the 200 Ω reference making its noise at 290 K, and they say so. The
+`noise`, `loop` and `conv` benches first find the RF2 code by the least RB noise at the combined output
+(coarse then fine), as the start-up trim would.
+
+### CI time
+
+CI takes longer than its 30-minute aim since the slice is extracted. The longest runs of the CI run
+above, each on one core, were:
+
+| bench | corner | minutes |
+|---|---|---|
+| `conv2g` (1 GHz and 2 GHz transients) | tt | @C2G@ |
+| `conv` | ff_cold, tt, ss_cold, ss_hot | 23, 18, 16, 14 |
+| `startup` (three ramps, up to 70 µs each) | ss_cold, ff_cold, tt, ss_hot | 20, 14, 12, 11 |
+| `loop` | ss_cold, tt, ss_hot, ff_cold | 9, 5, 5, 4 |
+| `noise` | each corner and each of the 20 samples | 2 to 4 |
 
 ## Setting up
 
-You need the IHP SG13G2 kit under `$PDK_ROOT` (`/opt/pdk` by default), ngspice 45, xschem, tclsh with
-tcllib, GNU make, and the project's sign-off tool `signoff`. Then:
+You need the IHP SG13G2 kit under `$PDK_ROOT` (`/opt/pdk` by default), ngspice 45, xschem, Magic,
+netgen and KLayout (which `signoff` runs for DRC and LVS), tclsh with tcllib, GNU make, and the
+project's sign-off tool `signoff`. Then:
 
 ```
-make        # netlist the cells and run conv, noise, loop and startup at typical, printing each table
-make test   # what CI runs: netlists, the measurement tests, then signoff run on every configuration
+make        # netlist the cells, draw and extract the slice, and run conv, noise, loop and startup at typical
+make test   # what CI runs: the same builds, the measurement tests, then signoff run on every configuration
 ```
 
-`make twotone` runs the recorded transistor two-tone at typical, which is too long for CI.
+`make twotone` runs the recorded transistor two-tone at typical and `make crossed` the benches at six
+crossed corners. Both are too long for CI. `make layout` draws the I slice into `build/layout/slice.gds`,
+`make extract` extracts it, and `make picture` redraws `doc/slice_layout.png` (it needs `$PYTHON_EXE`
+with the klayout module).
 
 `signoff` is the sign-off of this project. Its last line is the verdict, and only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`, which CI prints.
@@ -116,8 +145,10 @@ off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/p
 |---|---|
 | `xschem/` | one schematic per block: `mixer`, `lo_driver`, `bias`, and `slice` built from `tia_main`, `tia_aux`, `opamp3`, `lnta`, `rf2_trim` and `combiner` |
 | `spice/rx.spice` | the receiver top level, hand-written SPICE over the cells |
-| `benches/` | `conv`, `noise` and `loop` (Tcl command benches), `startup` (plain deck), and block decks in `benches/blocks/` |
+| `benches/` | `conv`, `noise`, `loop` and `startup` (Tcl command benches over the receiver), `slice_gain` (plain deck of the slice), and block decks in `benches/blocks/` |
 | `meas/` | the measurements: single-bin DFT, S11, phase margin, noise figure and IIP3 |
 | `tests/` | tcltest cases of the measurements, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `signoff/` | `tiara.toml`, the locked limits it includes, and `pending` |
+| `layout/` | `slice.tcl`, the Magic Tcl script that draws the I slice; `fingers.tcl`, which merges the MOS fingers of its extraction for simulation; `picture.py`, the KLayout script of the layout picture |
+| `signoff/` | `tiara.toml` (the receiver) and `slice.toml` (the drawn slice), the locked limits they include, and `pending` |
+| `crossed/` | `crossed.toml`, the benches at crossed corners, run by `make crossed` |
 | `doc/` | `design_review.rst` and `notes/`, one note per design failure with its cause and fix |

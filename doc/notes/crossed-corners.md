@@ -37,10 +37,25 @@ Every row of the specification and every own row was met at every crossing by th
 The tightest are the conversion gain at ss_bcs_cold (17.6 dB against 17 dB), where the rppd of RF1 sits
 at its low end while the switches are slow, and the in-band margin there (33.3° against 30°).
 
+`startup` was run again at the six crossings once it named the LNTA node as the slice's view has it
+(`signoff sim crossed/crossed.toml startup --samples 0` with the startup bench and extracted slice of
+commit 7a77b59, 28 min on 8 cores, the longest run ss_bcs_cold):
+
+| figure | fs_typ | sf_typ | ff_low_hot | ss_high_hot | ss_bcs_cold | ff_wcs_cold |
+|---|---|---|---|---|---|---|
+| output common mode after the ramps, worst (mV) | 2.67 | 2.79 | 2.83 | 3.32 | 3.24 | 3.88 |
+| LNTA current 1 µs after the ramps, worst (%) | 0.80 | 0.84 | 0.81 | 1.01 | 2.15 | 1.47 |
+
+Both rows are met at every crossing: `cm_settle` at most 3.88 mV against 50 mV, `lnta_start` at most
+2.15 % against 10 %.
+
 ## What failed
 
 `startup` gave no figure at any crossing. The LNTA current check read the node
 `xrx.xcore.xslice_i.xlnta_p.sn`, which exists only in the schematic of the slice; the extracted slice
 names it `xlnta_p_sn`. ngspice refused the vector and signoff voided every run, so `cm_settle` and
-`lnta_start` were not measured. `startup` is now a command bench that names the node as the slice's
-view has it.
+`lnta_start` were not measured in that run. `startup` is now a command bench that names the node as the
+slice's view has it, and its second run above met both rows.
+
+No block stopped working and no row was missed at any crossing, so no crossing needed a row of its own
+in `signoff/`.
