@@ -29,7 +29,7 @@ Every active circuit except the LO drivers works at baseband, built from inverte
 
 ## Results
 
-The table comes from the CI run of commit @COMMIT@ (`.ci/run` on a clean clone, @WALL@ on 8 cores),
+The table comes from the CI run of commit d060f14 (`.ci/run` on a clean clone, 44 min 47 s on 8 cores),
 at the four locked corners: tt (1.2 V, 27 °C), ss_hot (1.08 V, 85 °C, passives wcs), ss_cold (1.08 V,
 −40 °C, wcs) and ff_cold (1.32 V, −40 °C, bcs). The I slice is simulated from its layout, extracted with
 its wiring capacitance, in both channels of the receiver (the Q slice is the same cell). The mixer, the
@@ -58,7 +58,7 @@ signoff/tiara.toml` is SIGNOFF OPEN, because the model rows are not built yet (s
 | `pm_cm` bias common-mode loop | ≥ 50° | 84.9° | ff_cold | `loop` | extracted I slice | met |
 | `cm_settle` output common mode after ramps of 100 ns, 5 µs, 50 µs | ≤ 50 mV | 5.25 mV | ss_hot | `startup` | extracted I slice | met |
 | `lnta_start` LNTA current 1 µs after the ramps | ≤ 10 % | 4.78 % | ss_cold | `startup` | extracted I slice | met |
-| `gain_2ghz` (stretch) gain at 2 GHz against 1 GHz | ≤ 2 dB | @G2@ | tt | `conv2g` | extracted I slice | @G2S@ |
+| `gain_2ghz` (stretch) gain at 2 GHz against 1 GHz | ≤ 2 dB | 0.53 dB | tt | `conv2g` | extracted I slice | met |
 | `slice_main_gain` slice alone, main path at 20 MHz | 13 to 16.5 dB | 14.0 dB | ff_cold | `slice_gain` | extracted I slice | met |
 | `iip3`, `iip3_wide` (stretch), `model_gain_error` | | | | `model` | model | not built yet |
 
@@ -98,16 +98,18 @@ applied as the factor 1 + 1/4.3 and the 200 Ω reference making its noise at 290
 
 ### CI time
 
-CI takes longer than its 30-minute aim since the slice is extracted. The longest runs of the CI run
-above, each on one core, were:
+CI takes longer than its 30-minute aim since the slice is extracted: `.ci/run` of d060f14 printed a wall
+time of 2687 s, of which `signoff run signoff/tiara.toml` took 2178 s for its rows and 446 s for the
+planted fault (the patched slice drawn, extracted and run through `loop` at the four corners). The
+longest runs were, in minutes, each one ngspice on one core except `conv2g`, which runs two at once:
 
 | bench | corner | minutes |
 |---|---|---|
-| `conv2g` (1 GHz and 2 GHz transients) | tt | @C2G@ |
-| `conv` | ff_cold, tt, ss_cold, ss_hot | 23, 18, 16, 14 |
-| `startup` (three ramps, up to 70 µs each) | ss_cold, ff_cold, tt, ss_hot | 20, 14, 12, 11 |
-| `loop` | ss_cold, tt, ss_hot, ff_cold | 9, 5, 5, 4 |
-| `noise` | each corner and each of the 20 samples | 2 to 4 |
+| `conv` | ff_cold, tt, ss_cold, ss_hot | 21, 17, 14, 13 |
+| `conv2g` (1 GHz and 2 GHz transients at once) | tt | 17.5 |
+| `startup` (three ramps, up to 70 µs each) | ss_cold, ff_cold, tt, ss_hot | 18, 13, 12, 11 |
+| `loop` | ss_cold, tt, ss_hot, ff_cold | 9, 5, 5, 5 |
+| `noise` | each corner and each of the 20 samples | 2 to 3 |
 
 ## Setting up
 
