@@ -92,19 +92,7 @@ proc bench::check_log {name log status message} {
 
 # Write a deck into the run folder, run ngspice on it and check its log
 proc bench::run {name text} {
-    variable dir
-    set deck [write_deck $name $text]
-    set log [file join $dir $name.log]
-
-    set here [pwd]
-    cd $dir
-    try {
-        set status [catch {exec ngspice -b $deck << "" > $log 2>@1} message]
-    } finally {
-        cd $here
-    }
-    check_log $name $log $status $message
-    return $log
+    return [lindex [run_together [dict create $name $text]] 0]
 }
 
 # Run several decks at once, one single-threaded ngspice each, given as a dict of
