@@ -11,7 +11,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 
 .PHONY: all netlist layout extract test clean
 
-all: netlist layout extract
+all: netlist layout extract model
 
 netlist: $(CELLS:%=build/netlist/%.spice)
 
@@ -49,6 +49,8 @@ picture: build/layout/slice.gds
 clean:
 	rm -rf build
 
+include model/model.mk
+
 TCLSH := tclsh
 CONFIGS := $(wildcard signoff/*.toml)
 RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -56,13 +58,13 @@ RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # Run the receiver at typical and print its table
 .PHONY: typical
 all: typical
-typical: netlist layout extract
-	@for bench in conv noise loop startup; do \
+typical: netlist layout extract model
+	@for bench in conv noise loop startup model; do \
 		signoff sim signoff/tiara.toml $$bench --corner tt --samples 0 || exit 1; \
 	done
 
 # Measurement tests, then every sign-off configuration
-test: netlist layout extract
+test: netlist layout extract model
 	$(TCLSH) tests/all.tcl
 	@status=0; for config in $(RUN_CONFIGS); do \
 		echo "== signoff run $$config"; \

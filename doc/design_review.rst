@@ -120,8 +120,9 @@ Cases from a second review of the plan
    * - C5
      - No transistor two-tone run exists, so a sign error in the model's cubic terms is seen nowhere.
      - IIP3 unchecked on transistors
-     - A recorded transistor two-tone make target
-     - Not built yet; listed in ``signoff/pending``
+     - A recorded transistor two-tone make target, compared with the model's IIP3 at tt within 3 dB and
+       with the phase of its IM3 against the tones within 90° (``doc/notes/model.md``)
+     - ``make twotone`` beside the ``model`` bench at tt (README, datasheet)
 
 Review of the changed plan
 --------------------------
@@ -217,7 +218,7 @@ scaled down to keep Gm·RF2 = RF1/RES. This change went to a fresh reviewer befo
        alone limits the receiver to an IIP3 near −2 dBm at ss_cold and code 15.
      - Blocks ``iip3`` (hand estimate)
      - The switches sit at the op-amp input end of each branch, at the virtual ground
-     - Not built yet: the transistor two-tone run and the model's IIP3 are in ``signoff/pending``
+     - Row ``iip3`` on the model at every corner; ``make twotone`` at tt
    * - R22
      - The slice now draws about 13 mW, above its 12.4 mW budget, and the other budgets were cut without a
        reason.
@@ -364,3 +365,40 @@ CI run with the slice's layout (commit 7a77b59).
      - The two transients run at once, one ngspice each, with a 60-minute limit
        (``doc/notes/conv2g-time.md``)
      - ``gain_2ghz`` at tt
+
+Findings while building the model
+---------------------------------
+
+These came from the first runs of the ``model`` bench at tt, not from a reviewer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 15 25 15
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The slice's two-tone source was coupled through 1 µF. With RB the coupling settles in 120 µs, so
+       its slow offset leaked into the 10 MHz bin, and the main output showed an IM3 eight times the
+       true one. The model's op-amp terms took it up, and the model's IIP3 at tt read 7.5 dBm against
+       11.6 dBm on transistors.
+     - False fail of ``iip3``, false agreement of the cubic terms
+     - 100 pF coupling (12 ns with RB, settled in the 200 ns before the window); the model's slice is
+       driven with the voltage that the transistor slice saw, its IM3 included
+     - ``model`` at every corner; the IIP3 record against ``make twotone``
+   * - M2
+     - The sign of the IM3 against the tones sat near ±90° at tt (−128° on transistors, −77° on the
+       model), so a sign taken from it flips on a small phase error.
+     - False disagreement of the two-tone record
+     - The record compares the IM3 phase itself, within 90°
+     - ``im3_phase_deg`` of ``model`` and ``make twotone``
+   * - M3
+     - Below 1 MHz the LNTA's gate bias resistors add noise as 1/f² through the coupling capacitors, and a
+       white plus 1/f fit from 100 kHz and 10 MHz gave a flicker corner of 18.5 MHz.
+     - Wrong noise parameters of the model
+     - The fit uses 1 and 10 MHz and fails where the noise falls faster than 1/f
+     - ``model`` prints each noise parameter
+

@@ -115,6 +115,63 @@ test iip3-2 {IM3 above the fundamental fails} -body {
     meas::iip3_dbm -30 0.01 0.1
 } -returnCodes error -match glob -result {*not below*}
 
+test iip3-4 {the waveform reading gives the cubic's input IP3 at the product below the tones} -body {
+    set amplitude 0.01
+    lassign [synth [list [list $amplitude 20e6 0] [list $amplitude 30e6 0]] 10e-12 10000 cubic] times values
+    set pin [expr {10.0 * log10($amplitude * $amplitude / 100.0 / 1e-3)}]
+    set expected [expr {10.0 * log10((1.0 / 3.0) / 100.0 / 1e-3)}]
+    near [meas::iip3_wave $times $values $pin 20e6 30e6 0 100e-9] $expected 0.05
+} -result 1
+
+test iip3-5 {a cubic twice as strong reads 3 dB lower} -body {
+    set amplitude 0.01
+    lassign [synth [list [list $amplitude 20e6 0] [list $amplitude 30e6 0]] 10e-12 10000 cubic] times values
+    set pin [expr {10.0 * log10($amplitude * $amplitude / 100.0 / 1e-3)}]
+    set single [meas::iip3_wave $times $values $pin 20e6 30e6 0 100e-9]
+    lassign [synth [list [list $amplitude 20e6 0] [list $amplitude 30e6 0]] 10e-12 10000 {apply {{v} {expr {10.0 * ($v - 8.0 * $v * $v * $v)}}}}] times values
+    set double [meas::iip3_wave $times $values $pin 20e6 30e6 0 100e-9]
+    near [expr {$single - $double}] [expr {10.0 * log10(2.0)}] 0.05
+} -result 1
+
+test iip3-6 {swapped tones read the upper product, which differs here} -body {
+    # the cubic's products plus 40 MHz content that doubles the upper one only
+    set amplitude 0.01
+    set upper [expr {10.0 * 0.75 * 4.0 * $amplitude ** 3}]
+    lassign [synth [list [list $amplitude 20e6 0] [list $amplitude 30e6 0]] 10e-12 10000 cubic] times values
+    lassign [synth [list [list $upper 40e6 180]] 10e-12 10000] times extra
+    set values [lmap a $values b $extra {expr {$a + $b}}]
+    set pin [expr {10.0 * log10($amplitude * $amplitude / 100.0 / 1e-3)}]
+    set right [meas::iip3_wave $times $values $pin 20e6 30e6 0 100e-9]
+    set swapped [meas::iip3_wave $times $values $pin 30e6 20e6 0 100e-9]
+    list [near $right [expr {10.0 * log10((1.0 / 3.0) / 100.0 / 1e-3)}] 0.05] [near [expr {$right - $swapped}] [expr {10.0 * log10(2.0)}] 0.05]
+} -result {1 1}
+
+test iip3-7 {the IM3 phase of a compressive and of an expansive cubic, tones in any phase} -body {
+    set amplitude 0.01
+    set tones [list [list $amplitude 20e6 30] [list $amplitude 30e6 -50]]
+    lassign [synth $tones 10e-12 10000 cubic] times values
+    set compressive [meas::im3_phase_deg $times $values 20e6 30e6 0 100e-9]
+    lassign [synth $tones 10e-12 10000 {apply {{v} {expr {10.0 * ($v + 4.0 * $v * $v * $v)}}}}] times values
+    set expansive [meas::im3_phase_deg $times $values 20e6 30e6 0 100e-9]
+    list [near [expr {abs($compressive)}] 180 0.01] [near $expansive 0 0.01]
+} -result {1 1}
+
+test iip3-8 {a two-tone reading of a garbled waveform file fails} -body {
+    set columns [meas::read_columns [file join $cases wave_garbled.txt]]
+    meas::iip3_wave [lindex $columns 0] [lindex $columns 1] -30 20e6 30e6 0 100e-9
+} -returnCodes error -match glob -result {*non-number*}
+
+test iip3-9 {a two-tone reading of a missing waveform file fails} -body {
+    set columns [meas::read_columns [file join $cases no_such_two_tone.txt]]
+    meas::iip3_wave [lindex $columns 0] [lindex $columns 1] -30 20e6 30e6 0 100e-9
+} -returnCodes error -match glob -result {*cannot read*}
+
+test iip3-10 {a response without its second tone fails} -body {
+    set amplitude 0.01
+    lassign [synth [list [list $amplitude 20e6 0]] 10e-12 10000 cubic] times values
+    meas::iip3_wave $times $values -30 20e6 30e6 0 100e-9
+} -returnCodes error -match glob -result {*not a two-tone response*}
+
 test iip3-3 {the available power of a 100 ohm source} -body {
     near [meas::available_dbm [expr {sqrt(8.0 * 100.0 * 1e-7)}] 100] -40 1e-9
 } -result 1
