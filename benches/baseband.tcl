@@ -139,6 +139,18 @@ proc model::gain_at {freq} {
     return [meas::db20 [expr {[meas::mag $out] / [meas::mag $port]}]]
 }
 
+# Return S11 in dB of the model at one IF, from the RF port's envelope voltage and the source's EMF
+proc model::s11_at {freq} {
+    variable tone_dbm
+    variable source_ohm
+    set emf [expr {sqrt(8.0 * $source_ohm * 1e-3 * 10.0 ** ($tone_dbm / 10.0))}]
+    set columns [meas::read_columns [file join $bench::dir gain_[format %g $freq].txt] 12]
+    lassign [lmap index {1 4} {list [lindex $columns $index 0] [lindex $columns [expr {$index + 1}] 0]}] xi xq
+    set port [blocks::cscale 0.5 [meas::cadd $xi [meas::cmul {0.0 1.0} $xq]]]
+    set current [blocks::cscale [expr {1.0 / $source_ohm}] [meas::csub [list $emf 0.0] $port]]
+    return [meas::s11_db $port $current $source_ohm]
+}
+
 # Return the two-tone deck of the model receiver with tones at f1 and f2
 proc model::tone_deck {parameters f1 f2 settle window step} {
     set lines [list [head "model receiver two-tone at $f1 and $f2 Hz"] {*}[rx_lines $parameters [list $f1 $f2]]]

@@ -60,11 +60,14 @@ proc blocks::slice_sense {netlist {probes 0}} {
             lappend out {*}$sense
             set words [list .ends slice_sense]
         } elseif {[string match x* $first] && [regexp -nocase {^sg13_lv_[np]mos$} [lindex $words 5]]} {
+            # either end of the channel may carry the output, as the finger merge orders them by name
             foreach side {p n} {
-                if {[string equal -nocase [lindex $words 1] lnta$side]
-                        && [regexp -nocase "^xlnta_${side}_g\[np\]\$" [lindex $words 2]]} {
-                    lset words 1 lnta_d$side
-                    dict incr moved lnta_$side
+                if {![regexp -nocase "^xlnta_${side}_g\[np\]\$" [lindex $words 2]]} continue
+                foreach index {1 3} {
+                    if {[string equal -nocase [lindex $words $index] lnta$side]} {
+                        lset words $index lnta_d$side
+                        dict incr moved lnta_$side
+                    }
                 }
             }
         } elseif {[lsearch -exact $resistors $first] >= 0} {

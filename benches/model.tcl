@@ -51,6 +51,9 @@ dict set parameters fcl $fcl
 foreach name {cinm cina coutl goutl} {
     dict set parameters $name 0.0
 }
+
+# The combiner's branches are drawn at 400 ohm; with ideal op-amp outputs in the model they only set the
+# pole of the 0.5 pF load, near 800 MHz
 dict set parameters rcomb 400.0
 bench::progress "LNTA: gm [format %.4g [dict get $parameters gm]] S, g3 [format %.4g $g3] A/V^3 (quadrature part [format %.2g $g3_quadrature]), noise [format %.3g $inl] A/rtHz with its flicker corner at [format %.3g $fcl] Hz"
 
@@ -140,6 +143,8 @@ bench::figure im3_phase_deg $im3_phase
 bench::figure gain_model_db $gain_model
 bench::figure gain_transistor_db $gain_transistor
 bench::figure gain_error_db [expr {abs($gain_model - $gain_transistor)}]
+bench::figure s11_model_db [model::s11_at 20e6]
+bench::figure s11_transistor_db [dict get $transistor s11_db]
 bench::figure mixer_fit_residual $residual
 bench::figure slice_main_error_db $main_error
 bench::figure slice_aux_error_db $aux_error

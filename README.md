@@ -114,16 +114,19 @@ longest runs were, in minutes, each one ngspice on one core except `conv2g`, whi
 ## Setting up
 
 You need the IHP SG13G2 kit under `$PDK_ROOT` (`/opt/pdk` by default), ngspice 45, xschem, Magic,
-netgen and KLayout (which `signoff` runs for DRC and LVS), tclsh with tcllib, GNU make, and the
-project's sign-off tool `signoff`. Then:
+netgen and KLayout (which `signoff` runs for DRC and LVS), OpenVAF for the model, tclsh with tcllib,
+GNU make, and the project's sign-off tool `signoff`. Then:
 
 ```
-make        # netlist the cells, draw and extract the slice, and run conv, noise, loop and startup at typical
-make test   # what CI runs: the same builds, the measurement tests, then signoff run on every configuration
+make        # netlist the cells, draw and extract the slice, build the model, and run conv, noise, loop, startup and model at typical
+make test   # what CI runs: the same builds, the measurement and model tests, then signoff run on every configuration
 ```
 
 `make twotone` runs the recorded transistor two-tone at typical and `make crossed` the benches at six
-crossed corners. Both are too long for CI. `make layout` draws the I slice into `build/layout/slice.gds`,
+crossed corners. Both are too long for CI. `make model` compiles the Verilog-A modules into
+`build/model/`. `make datasheet` writes `doc/datasheet.md` and its plots from the last `make test` (it
+runs the `codes` bench at the four corners first, and installs Debian's `gnuplot-nox` if gnuplot is
+missing). `make layout` draws the I slice into `build/layout/slice.gds`,
 `make extract` extracts it, and `make picture` redraws `doc/slice_layout.png` (it needs `$PYTHON_EXE`
 with the klayout module).
 
@@ -147,9 +150,10 @@ off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/p
 |---|---|
 | `xschem/` | one schematic per block: `mixer`, `lo_driver`, `bias`, and `slice` built from `tia_main`, `tia_aux`, `opamp3`, `lnta`, `rf2_trim` and `combiner` |
 | `spice/rx.spice` | the receiver top level, hand-written SPICE over the cells |
-| `benches/` | `conv`, `noise`, `loop` and `startup` (Tcl command benches over the receiver), `slice_gain` (plain deck of the slice), and block decks in `benches/blocks/` |
-| `meas/` | the measurements: single-bin DFT, S11, phase margin, noise figure and IIP3 |
-| `tests/` | tcltest cases of the measurements, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `model/` | the Verilog-A baseband model: `mixer_bb`, `opamp_bb` and `lnta_bb`, and `channel.spice`, which builds the model receiver `rx_bb` and its slice `slice_bb` from them |
+| `benches/` | `conv`, `noise`, `loop`, `startup` and `model` (Tcl command benches over the receiver), `slice_gain` (plain deck of the slice), and block decks in `benches/blocks/` |
+| `meas/` | the measurements: single-bin DFT, S11, phase margin, noise figure, IIP3 and the phase of IM3 |
+| `tests/` | tcltest cases of the measurements and of the model, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `layout/` | `slice.tcl`, the Magic Tcl script that draws the I slice; `fingers.tcl`, which merges the MOS fingers of its extraction for simulation; `picture.py`, the KLayout script of the layout picture |
 | `signoff/` | `tiara.toml` (the receiver) and `slice.toml` (the drawn slice), the locked limits they include, and `pending` |
 | `crossed/` | `crossed.toml`, the benches at crossed corners, run by `make crossed` |

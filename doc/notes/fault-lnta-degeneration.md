@@ -60,3 +60,26 @@ and a maximum step of 0.05 ns. The transient figures are read over the coherent 
 The IM3 readings are well above the numerical floor. With `reltol=1e-6` every IM3 moved by less than
 0.01 %. In the unpatched slice, doubling the tones from 6.5 to 13 mV raised IM3 by 18.7 dB, and a 600 ns
 transient read over its last 100 ns moved it by 0.2 dB.
+
+## Against the model rows
+
+The quarter-length resistors do not fail a model row, so they cannot be the fault that the model must
+catch. `signoff sim signoff/tiara.toml model --corner tt,ss_cold` on the patched tree of commit d2e6c25
+gave at ss_cold code 15, `iip3_dbm` = 3.95 dBm (the row asks for at least −3 dBm), `iip3_wide_dbm` =
+1.46 dBm and `gain_error_db` = 0.058 dB; the tt run was stopped once ss_cold had finished. The model
+follows the faulty slice, so its gain still agrees with the transistors, and the LNTA's IM3, although
+40 dB up, stays below that of the op-amps at 2.5 times the swing.
+
+The patch stays as a planted fault of the noise rows (`fails = "spec:rb_cancel"`). The model's fault is
+`tests/faults/lnta_source_to_rail.patch`: the sources of both LNTA devices wired to the rails, in the
+schematic by their net labels and in the layout by a Metal1 strap from each source bus to its rail, so
+that R3 and R4 degenerate nothing (`fails = "spec:iip3"`).
+
+`signoff sim signoff/tiara.toml model --corner tt` on the tree with `lnta_source_to_rail.patch` applied
+(the uncommitted tree after commit d2e6c25, with the bench's fix for the terminal order below) gave code
+15, `iip3_dbm` = −19.1 dBm and `iip3_wide_dbm` = −18.8 dBm, with `gain_error_db` = 0.023 dB: the model
+follows the faulty slice (LNTA Gm 155 mS at 20 MHz) and misses the row by 16 dB. Its first run failed in
+the bench, not the circuit. The finger merge of the extraction writes each MOS's two channel ends sorted
+by name, so with VDD and VSS on the sources the output net lntap moved to the source position, and the
+bench's LNTA current probe, which looked for lntap at the drain, found no device. The probe now takes
+either end.

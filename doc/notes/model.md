@@ -38,7 +38,10 @@ the same form, so `cn` is an effective value; the fit leaves a largest residual 
 ## Agreement with the transistors
 
 `gain_error_db` compares the model's conversion gain with the `conv` transient that the same bench makes
-at the same corner and code; the row `model_gain_error` holds it to 0.5 dB.
+at the same corner and code; the row `model_gain_error` holds it to 0.5 dB. The conversion gain is taken,
+as on transistors, against the RF port voltage, so the model's input impedance enters it; the bench
+also prints the model's S11 at LO+20 MHz beside that of the same transient (`s11_model_db`,
+`s11_transistor_db`).
 
 The model's IIP3 at tt is recorded beside the transistor two-tone of `make twotone` (the `conv` deck
 with two −30 dBm tones and a 100 ns window). The agreement limit is 3 dB in IIP3, with the phase of the
