@@ -50,6 +50,7 @@ clean:
 	rm -rf build
 
 include model/model.mk
+include doc/datasheet.mk
 
 TCLSH := tclsh
 CONFIGS := $(wildcard signoff/*.toml)

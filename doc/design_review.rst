@@ -402,3 +402,19 @@ These came from the first runs of the ``model`` bench at tt, not from a reviewer
      - The fit uses 1 and 10 MHz and fails where the noise falls faster than 1/f
      - ``model`` prints each noise parameter
 
+   * - M4
+     - A second op-amp pole placed by the phase at 20 MHz (130 MHz for the aux op-amp at tt) left the
+       model's aux loop, whose input carries no capacitance, a few degrees of margin, and the compressive
+       cubic y − k3 y³ folds back beyond 1/√(3 k3). With the larger LNTA of a planted fault, the model's
+       aux output passed the fold at 5.6 ns and its transient stopped.
+     - A model that fails where the circuit only distorts
+     - One pole matched in size at 20 MHz (the gains at the IF moved by less than 0.02 dB at tt); beyond
+       0.8 of the fold, the op-amp output and the LNTA current go on with the slope they have there
+     - ``tests/model.test``; the fault ``lnta_source_to_rail`` at every corner
+   * - M5
+     - The finger merge of the extraction writes each MOS's channel ends sorted by name. With the LNTA's
+       sources on the rails, lntap moved to the source position and the bench's LNTA current probe, which
+       looked for it at the drain, found no device.
+     - False miss of a planted fault (a crash is no catch)
+     - The probe takes either end of the channel
+     - The fault ``lnta_source_to_rail`` at every corner

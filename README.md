@@ -29,13 +29,15 @@ Every active circuit except the LO drivers works at baseband, built from inverte
 
 ## Results
 
-The table comes from the CI run of commit d060f14 (`.ci/run` on a clean clone, 44 min 47 s on 8 cores),
+The table comes from the CI run of commit de1b5f1 (`.ci/run` on a clean clone, 91 min 5 s on 8 cores),
 at the four locked corners: tt (1.2 V, 27 °C), ss_hot (1.08 V, 85 °C, passives wcs), ss_cold (1.08 V,
 −40 °C, wcs) and ff_cold (1.32 V, −40 °C, bcs). The I slice is simulated from its layout, extracted with
 its wiring capacitance, in both channels of the receiver (the Q slice is the same cell). The mixer, the
-LO drivers and `bias` are the schematic with estimated wire loads. The verdict of `signoff run
-signoff/tiara.toml` is SIGNOFF OPEN, because the model rows are not built yet (see `signoff/pending`);
-`signoff run signoff/slice.toml` gives SIGNOFF PASS.
+LO drivers and `bias` are the schematic with estimated wire loads. The IIP3 rows are taken on the
+Verilog-A baseband model, whose parameters the `model` bench takes from block runs of the extracted slice
+and the mixer at the same corner (`doc/notes/model.md`). The verdict of `signoff run signoff/tiara.toml`
+is SIGNOFF PASS, and `signoff run signoff/slice.toml` gives SIGNOFF PASS. The datasheet, `doc/datasheet.md`,
+gives every row at every corner from the same run.
 
 | row | limit | worst | at | bench | view | status |
 |---|---|---|---|---|---|---|
@@ -60,7 +62,9 @@ signoff/tiara.toml` is SIGNOFF OPEN, because the model rows are not built yet (s
 | `lnta_start` LNTA current 1 µs after the ramps | ≤ 10 % | 4.78 % | ss_cold | `startup` | extracted I slice | met |
 | `gain_2ghz` (stretch) gain at 2 GHz against 1 GHz | ≤ 2 dB | 0.53 dB | tt | `conv2g` | extracted I slice | met |
 | `slice_main_gain` slice alone, main path at 20 MHz | 13 to 16.5 dB | 14.0 dB | ff_cold | `slice_gain` | extracted I slice | met |
-| `iip3`, `iip3_wide` (stretch), `model_gain_error` | | | | `model` | model | not built yet |
+| `iip3` in-band IIP3, tones at LO+20 and LO+30 MHz | ≥ −3 dBm | 11.27 dBm | ss_hot | `model` | model | met |
+| `iip3_wide` (stretch) lowest IIP3 across a 1 to 20 MHz IF | ≥ +3 dBm | 9.09 dBm | ss_hot | `model` | model | met |
+| `model_gain_error` model against transistor gain, 20 MHz IF | ≤ 0.5 dB | 0.018 dB | ss_hot | `model` | model and extracted I slice | met |
 
 The same run gives these figures at each corner.
 
@@ -76,6 +80,10 @@ The same run gives these figures at each corner.
 | largest output offset from VCM (mV) | 7.2 | 4.1 | 1.5 | 10.9 | `noise` |
 | pm_main / pm_aux / least in-band margin (°) | 125.5 / 66.4 / 64.0 | 90.7 / 63.8 / 38.4 | 90.6 / 71.5 / 37.8 | 88.1 / 65.0 / 60.8 | `loop` |
 | op-amp gain at 30 MHz in the main TIA (dB) | 48.9 | 45.1 | 42.4 | 54.4 | `loop` |
+| IIP3, tones at LO+20 and LO+30 MHz (dBm) | 13.38 | 11.86 | 11.27 | 16.93 | `model` (model) |
+| lowest IIP3 across a 1 to 20 MHz IF (dBm) | 10.95 | 9.44 | 9.09 | 14.66 | `model` (model) |
+| conversion gain, model / transistors (dB) | 19.53 / 19.54 | 18.92 / 18.93 | 18.94 / 18.96 | 19.40 / 19.42 | `model` |
+| S11, model / transistors (dB) | −17.10 / −17.33 | −14.81 / −14.80 | −15.02 / −15.00 | −16.26 / −16.17 | `model` |
 
 The drawn I slice measures 746.8 µm × 195.9 µm (`slice.area_um2` = 146,336 µm²). The + and − halves are
 mirror images about the vertical axis, the MIM capacitors (LNTA couplings, CF1, CF2) sit at the outer
@@ -86,9 +94,20 @@ edges, and the combiner on the axis is interdigitated. The picture is written by
 The crossings of process, passives, supply and temperature are recorded in
 `doc/notes/crossed-corners.md` (`make crossed`, outside CI).
 
-The transistor two-tone record (`make twotone`) was last run on the schematic of the first LNTA and
-op-amp, which have since changed, so its IIP3 of +12.1 dBm no longer describes this design. It stays
-open with the model rows.
+The transistor two-tone record (`make twotone`: the `conv` transient of the receiver with two −30 dBm
+tones at LO+20 and LO+30 MHz and a 100 ns window, at tt) gives an IIP3 of +11.58 dBm, with the IM3 at
+−128.2° against 2 phase(f1) − phase(f2) of the tones. It was run on the tree of commit d2e6c25, whose
+circuits are those of the table. The model gives +13.38 dBm and −80.5° at tt in the CI run, 1.8 dB and
+47.7° from the transistors, inside the agreement limit of 3 dB and 90° that `doc/notes/model.md`
+states and justifies.
+
+CI also runs the planted faults in `tests/faults/`, each a patch applied to a copy of the project, whose
+first lines say what it breaks. In the same run, `short_rhp_zero` (RZ of the op-amp shorted, in the
+schematic and the layout) left `pm_aux` at 35.7° (ff_cold); `lnta_source_to_rail` (the sources of both
+LNTA devices on the rails, so that R3 and R4 degenerate nothing) took the model's IIP3 down to −19.1 dBm
+at tt, because the model follows the faulty slice; and `lnta_degeneration_quarter` (R3 and R4 drawn at a
+quarter of their length) ran the trim out to code 15 and left 4.6 to 7.8 dB of RB cancellation.
+`signoff/slice.toml` holds the layout fault `open_trim_via`.
 
 Every figure above comes from the run named in its row: the bench, the corner and the view. Noise
 figures are `.noise` estimates of a clocked circuit with phase 0 held on, with the four-path folding
@@ -98,17 +117,20 @@ applied as the factor 1 + 1/4.3 and the 200 Ω reference making its noise at 290
 
 ### CI time
 
-CI takes longer than its 30-minute aim since the slice is extracted: `.ci/run` of d060f14 printed a wall
-time of 2687 s, of which `signoff run signoff/tiara.toml` took 2178 s for its rows and 446 s for the
-planted fault (the patched slice drawn, extracted and run through `loop` at the four corners). The
-longest runs were, in minutes, each one ngspice on one core except `conv2g`, which runs two at once:
+CI takes well over its 30-minute aim since the slice is extracted and the model bench runs a transistor
+transient of its own at each corner: `.ci/run` of de1b5f1 printed a wall time of 5465 s, of which
+`signoff run signoff/tiara.toml` took 3121 s for its rows and 2280 s for the three planted faults
+(each patched slice drawn and extracted, then `loop`, `model` or `noise` at the four corners). The
+longest runs were, in minutes, from each run's start to its last output, several ngspice sharing the
+eight cores:
 
 | bench | corner | minutes |
 |---|---|---|
-| `conv` | ff_cold, tt, ss_cold, ss_hot | 21, 17, 14, 13 |
-| `conv2g` (1 GHz and 2 GHz transients at once) | tt | 17.5 |
-| `startup` (three ramps, up to 70 µs each) | ss_cold, ff_cold, tt, ss_hot | 18, 13, 12, 11 |
-| `loop` | ss_cold, tt, ss_hot, ff_cold | 9, 5, 5, 5 |
+| `conv` | ff_cold, tt, ss_cold, ss_hot | 24, 17, 15, 14 |
+| `model` (the `conv` transient, the slice and mixer block runs at once, then the model) | ff_cold, tt, ss_cold, ss_hot | 23, 20, 17, 16 |
+| `conv2g` (1 GHz and 2 GHz transients at once) | tt | 23 |
+| `startup` (three ramps, up to 70 µs each) | ss_cold, ff_cold, tt, ss_hot | 25, 17, 15, 14 |
+| `loop` | ss_cold, tt, ss_hot, ff_cold | 11, 5, 5, 5 |
 | `noise` | each corner and each of the 20 samples | 2 to 3 |
 
 ## Setting up
@@ -157,4 +179,4 @@ off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/p
 | `layout/` | `slice.tcl`, the Magic Tcl script that draws the I slice; `fingers.tcl`, which merges the MOS fingers of its extraction for simulation; `picture.py`, the KLayout script of the layout picture |
 | `signoff/` | `tiara.toml` (the receiver) and `slice.toml` (the drawn slice), the locked limits they include, and `pending` |
 | `crossed/` | `crossed.toml`, the benches at crossed corners, run by `make crossed` |
-| `doc/` | `design_review.rst` and `notes/`, one note per design failure with its cause and fix |
+| `doc/` | `datasheet.md`, the user guide with its plots, written by `make datasheet` (`datasheet.tcl` from `datasheet.md.in`); `design_review.rst`; and `notes/`, one note per design failure with its cause and fix |

@@ -28,6 +28,10 @@ factor is one at every frequency, and a second pole placed by the op-amp's phase
 tt) left that loop a few degrees of margin: the model rang and its transient failed with a larger LNTA.
 Without it, the gains at 20 MHz moved by less than 0.02 dB at tt.
 
+A compressive cubic, y − k3 y³ at the op-amp output or gm v + g3 v³ in the LNTA, folds back beyond
+1/√(3 k3) (or √(−gm/3 g3)); beyond 0.8 of that point the model goes on with the slope it has there, so
+a large swing saturates it instead of turning its loop over. The cubic term inside that range is exact.
+
 The mixer is linear in the model: the switches' own nonlinearity, their charge injection and the LO
 drivers are not in it. The op-amps and the LNTA are memoryless cubics on top of linear dynamics, and
 the model is differential only (no common mode, no even order). The fitted baseband capacitance `cn` of
