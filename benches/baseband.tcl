@@ -129,13 +129,16 @@ proc model::gain_deck {parameters ifs} {
     return [join $lines \n]
 }
 
+# Return the phasors {port out} of the model's AC run at one IF: the RF voltage at LO + IF, which is
+# the envelope's component at +IF, (XI + j XQ) / 2, and the I output
+proc model::gain_point {freq} {
+    lassign [blocks::ac_point gain_[format %g $freq] 4] xi xq outp outn
+    return [list [blocks::cscale 0.5 [meas::cadd $xi [meas::cmul {0.0 1.0} $xq]]] [meas::csub $outp $outn]]
+}
+
 # Return the conversion gain in dB of the model at one IF: I output against the RF port voltage
 proc model::gain_at {freq} {
-    set columns [meas::read_columns [file join $bench::dir gain_[format %g $freq].txt] 12]
-    lassign [lmap index {1 4 7 10} {list [lindex $columns $index 0] [lindex $columns [expr {$index + 1}] 0]}] xi xq outp outn
-    # the RF voltage at LO + IF is the envelope's component at +IF: (XI + j XQ) / 2
-    set port [blocks::cscale 0.5 [meas::cadd $xi [meas::cmul {0.0 1.0} $xq]]]
-    set out [meas::csub $outp $outn]
+    lassign [gain_point $freq] port out
     return [meas::db20 [expr {[meas::mag $out] / [meas::mag $port]}]]
 }
 
@@ -144,9 +147,7 @@ proc model::s11_at {freq} {
     variable tone_dbm
     variable source_ohm
     set emf [expr {sqrt(8.0 * $source_ohm * 1e-3 * 10.0 ** ($tone_dbm / 10.0))}]
-    set columns [meas::read_columns [file join $bench::dir gain_[format %g $freq].txt] 12]
-    lassign [lmap index {1 4} {list [lindex $columns $index 0] [lindex $columns [expr {$index + 1}] 0]}] xi xq
-    set port [blocks::cscale 0.5 [meas::cadd $xi [meas::cmul {0.0 1.0} $xq]]]
+    lassign [gain_point $freq] port
     set current [blocks::cscale [expr {1.0 / $source_ohm}] [meas::csub [list $emf 0.0] $port]]
     return [meas::s11_db $port $current $source_ohm]
 }
@@ -167,8 +168,8 @@ proc model::tone_iip3 {f1 f2 settle window} {
     set columns [meas::read_columns [file join $bench::dir tone_[format %g $f1]_[format %g $f2].txt] 4]
     set times [lindex $columns 0]
     set out [lmap a [lindex $columns 1] b [lindex $columns 3] {expr {$a - $b}}]
-    set t1 [expr {$settle + $window}]
-    return [list [meas::iip3_wave $times $out $tone_dbm $f1 $f2 $settle $t1] [meas::im3_phase_deg $times $out $f1 $f2 $settle $t1]]
+    set tones [meas::two_tone $times $out $f1 $f2 $settle [expr {$settle + $window}]]
+    return [list [meas::iip3_dbm $tone_dbm [meas::mag [lindex $tones 0]] [meas::mag [lindex $tones 2]]] [meas::im3_phase {*}$tones]]
 }
 
 # Return the per-side IM3 phasors {main aux} of a model slice run
@@ -188,9 +189,7 @@ proc model::slice_im3 {prefix} {
 
 # Return the per-side gains {main aux} of a model slice run at the IF, against the bb drive
 proc model::slice_gains {prefix} {
-    set columns [meas::read_columns [file join $bench::dir ${prefix}_ac.txt] 18]
-    set phasors [lmap index {1 4 7 10 13 16} {list [lindex $columns $index 0] [lindex $columns [expr {$index + 1}] 0]}]
-    lassign $phasors mainp mainn auxp auxn bbp bbn
+    lassign [blocks::ac_point ${prefix}_ac 6] mainp mainn auxp auxn bbp bbn
     set bb [meas::csub $bbp $bbn]
     return [list [meas::cdiv [meas::csub $mainp $mainn] $bb] [meas::cdiv [meas::csub $auxp $auxn] $bb]]
 }

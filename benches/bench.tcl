@@ -176,25 +176,25 @@ proc bench::subckt_text {text name} {
     error "bench: the netlist defines no subcircuit $name"
 }
 
-# Copy a subcircuit under a new name, with edits to some instance lines
-#   edits: list of {instance model_or_empty node_index_or_empty new_node}
-proc bench::derive {text name newname edits {extra {}}} {
-    set body [subckt_text $text $name]
-    set lines [split $body \n]
-
-    # join continuation lines so that each instance is one line
+# Return the lines of one subcircuit definition, continuation lines joined so that each instance is one line
+proc bench::subckt_lines {text name} {
     set joined {}
-    foreach line $lines {
+    foreach line [split [subckt_text $text $name] \n] {
         if {[string match +* [string trimleft $line]] && [llength $joined] > 0} {
             lset joined end "[lindex $joined end] [string range [string trimleft $line] 1 end]"
         } else {
             lappend joined $line
         }
     }
+    return $joined
+}
 
+# Copy a subcircuit under a new name, with edits to some instance lines
+#   edits: list of {instance model_or_empty node_index_or_empty new_node}
+proc bench::derive {text name newname edits {extra {}}} {
     set out {}
     set done {}
-    foreach line $joined {
+    foreach line [subckt_lines $text $name] {
         set words [regexp -all -inline {\S+} $line]
         set first [string tolower [lindex $words 0]]
         if {$first eq ".subckt"} {

@@ -49,7 +49,7 @@ proc blocks::slice_sense {netlist {probes 0}} {
 
     # extracted view: move the drains of the LNTA's devices and the BB end of RB
     lassign [held::names] switches resistors
-    set body [subckt_lines $netlist slice]
+    set body [bench::subckt_lines $netlist slice]
     set out {}
     foreach line $body {
         set words [regexp -all -inline {\S+} $line]
@@ -88,19 +88,6 @@ proc blocks::slice_sense {netlist {probes 0}} {
         }
     }
     return [join $out \n]
-}
-
-# Return the lines of a subcircuit with continuation lines joined
-proc blocks::subckt_lines {text name} {
-    set joined {}
-    foreach line [split [bench::subckt_text $text $name] \n] {
-        if {[string match +* [string trimleft $line]] && [llength $joined] > 0} {
-            lset joined end "[lindex $joined end] [string range [string trimleft $line] 1 end]"
-        } else {
-            lappend joined $line
-        }
-    }
-    return $joined
 }
 
 # Return the path of the main op-amp input of one side inside the sensed slice
@@ -360,13 +347,22 @@ proc blocks::mixer_fit {runs rsw_guess} {
     return [list [list $kr $ki] $rsw [expr {$crf * 1e-12}] [expr {$cn * 1e-12}] $largest]
 }
 
+# Return the phasors {re im} of the vectors that wrdata listed for a one-point AC run, in order
+proc blocks::ac_point {name count} {
+    set columns [meas::read_columns [file join $bench::dir $name.txt] [expr {3 * $count}]]
+    set phasors {}
+    for {set index 1} {$index < 3 * $count} {incr index 3} {
+        lappend phasors [list [lindex $columns $index 0] [lindex $columns [expr {$index + 1}] 0]]
+    }
+    return $phasors
+}
+
 # Return the per-side phasors of the slice's AC run at one frequency, as a dict
 proc blocks::slice_ac {freq} {
-    set columns [meas::read_columns [file join $bench::dir slice_ac_[format %g $freq].txt] 54]
     set names {bbp bbn inp inn mainp mainn lntap lntan auxp auxn outp outn irbp irbn ilntap ilntan isrcp isrcn}
     set values {}
-    foreach name $names index [lmap k [lrange {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17} 0 end] {expr {3 * $k + 1}}] {
-        dict set values $name [list [lindex $columns $index 0] [lindex $columns [expr {$index + 1}] 0]]
+    foreach name $names phasor [ac_point slice_ac_[format %g $freq] [llength $names]] {
+        dict set values $name $phasor
     }
 
     # differential quantities halved: one side's signal, as the model's half circuit sees it

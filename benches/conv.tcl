@@ -23,10 +23,10 @@ proc twotone_run {code vg} {
     array set wave [conv_waves 1e9 $code $vg {20e6 30e6}]
     set t0 $settle
     set t1 [expr {$settle + $window}]
-    lassign [meas::two_tone $wave(time) $wave(outi) 20e6 30e6 $t0 $t1] fundamental im3
+    set tones [meas::two_tone $wave(time) $wave(outi) 20e6 30e6 $t0 $t1]
+    lassign $tones fundamental upper im3
     bench::progress "tone [format %.4g [meas::mag $fundamental]] V, IM3 [format %.4g [meas::mag $im3]] V at the I output"
-    return [list [meas::iip3_wave $wave(time) $wave(outi) $tone_dbm 20e6 30e6 $t0 $t1] \
-        [meas::im3_phase_deg $wave(time) $wave(outi) 20e6 30e6 $t0 $t1]]
+    return [list [meas::iip3_dbm $tone_dbm [meas::mag $fundamental] [meas::mag $im3]] [meas::im3_phase {*}$tones]]
 }
 
 if {$mode eq "twotone"} {

@@ -66,8 +66,8 @@ set drive [list $f1 $bb1 $f2 $bb2 [expr {2.0 * $f1 - $f2}] $bb3]
 bench::run_together [dict create \
     model_without [model::slice_deck model_without $without $drive] \
     model_with [model::slice_deck model_with $with $drive]]
-lassign [lrange [dict get $phasors main] 2 2] main_im3
-lassign [lrange [dict get $phasors aux] 2 2] aux_im3
+set main_im3 [lindex [dict get $phasors main] 2]
+set aux_im3 [lindex [dict get $phasors aux] 2]
 lassign [model::slice_im3 model_without] main_without aux_without
 lassign [model::slice_im3 model_with] main_with aux_with
 lassign [model::scaled_term [dict get $model::trial k3m] $main_im3 $main_without $main_with] k3m k3m_phase
@@ -104,8 +104,9 @@ bench::progress "model slice against transistors at 20 MHz: main [format %+.3f $
 set ifs {1e6 2e6 5e6 10e6 15e6 20e6 25e6 30e6}
 set pairs {20e6 30e6 2e6 3e6 4e6 5e6 7e6 8e6 10e6 11e6 13e6 14e6 16e6 17e6 19e6 20e6}
 set decks [dict create gain [model::gain_deck $parameters $ifs]]
+# each pair is read over one period of its spacing, its shortest coherent window
 foreach {f1 f2} $pairs {
-    set window [expr {$f2 - $f1 == 10e6 ? 100e-9 : 1e-6}]
+    set window [expr {1.0 / ($f2 - $f1)}]
     dict set decks tone_[format %g $f1] [model::tone_deck $parameters $f1 $f2 500e-9 $window 0.05n]
 }
 bench::progress "model receiver: gain at [llength $ifs] IFs and [expr {[llength $pairs] / 2}] two-tone runs"
@@ -119,7 +120,7 @@ close $handle
 set handle [open [file join $bench::dir iip3_vs_if.txt] w]
 set wide {}
 foreach {f1 f2} $pairs {
-    set window [expr {$f2 - $f1 == 10e6 ? 100e-9 : 1e-6}]
+    set window [expr {1.0 / ($f2 - $f1)}]
     lassign [model::tone_iip3 $f1 $f2 500e-9 $window] value phase
     puts $handle [format "%.6g %.6g %.6g %.6g" [expr {2.0 * $f1 - $f2}] $f1 $f2 $value]
     if {$f1 == 20e6 && $f2 == 30e6} {

@@ -26,8 +26,8 @@ proc meas::available_dbm {emf_peak resistance} {
     return [expr {10.0 * log10($watts / 1e-3)}]
 }
 
-# Return {fundamental im3} complex amplitudes of a two-tone response over a coherent window:
-# the tone at f1 and the third-order product at 2 f1 - f2
+# Return {lower upper im3} complex amplitudes of a two-tone response over a coherent window: the tones
+# at f1 and f2 and the third-order product at 2 f1 - f2
 proc meas::two_tone {times values f1 f2 t0 t1} {
     if {$f1 <= 0 || $f2 <= 0 || $f1 == $f2} {
         error "meas: two tones need distinct positive frequencies ($f1, $f2)"
@@ -36,32 +36,35 @@ proc meas::two_tone {times values f1 f2 t0 t1} {
     if {$product <= 0} {
         error "meas: the product 2 f1 - f2 of $f1 and $f2 Hz is not a positive frequency"
     }
-    set fundamental [dft_bin $times $values $f1 $t0 $t1]
-    set other [dft_bin $times $values $f2 $t0 $t1]
+    set lower [dft_bin $times $values $f1 $t0 $t1]
+    set upper [dft_bin $times $values $f2 $t0 $t1]
 
     # an equal-tone test: a missing or far weaker second tone is an input error
-    set ratio [expr {[mag $other] / max([mag $fundamental], 1e-300)}]
+    set ratio [expr {[mag $upper] / max([mag $lower], 1e-300)}]
     if {$ratio < 0.5 || $ratio > 2.0} {
         error "meas: the tones at $f1 and $f2 Hz differ by [format %.1f [db20 [expr {max($ratio, 1e-15)}]]] dB, not a two-tone response"
     }
-    return [list $fundamental [dft_bin $times $values $product $t0 $t1]]
+    return [list $lower $upper [dft_bin $times $values $product $t0 $t1]]
 }
 
 # Return input IP3 in dBm from a two-tone response to tones of pin_dbm each, reading the
 # fundamental at f1 and IM3 at 2 f1 - f2
 proc meas::iip3_wave {times values pin_dbm f1 f2 t0 t1} {
-    lassign [two_tone $times $values $f1 $f2 $t0 $t1] fundamental im3
+    lassign [two_tone $times $values $f1 $f2 $t0 $t1] fundamental upper im3
     return [iip3_dbm $pin_dbm [mag $fundamental] [mag $im3]]
 }
 
-# Return the phase in degrees of the IM3 at 2 f1 - f2 against 2 phase(f1) - phase(f2) of the tones in
-# the same response: 0 for an expansive and 180 for a compressive memoryless cubic
-proc meas::im3_phase_deg {times values f1 f2 t0 t1} {
-    lassign [two_tone $times $values $f1 $f2 $t0 $t1] lower im3
-    set upper [dft_bin $times $values $f2 $t0 $t1]
-    set reference [cmul [cmul $lower $lower] [list [lindex $upper 0] [expr {-[lindex $upper 1]}]]]
+# Return the phase in degrees of the IM3 against 2 phase(lower) - phase(upper) of the two tones:
+# 0 for an expansive and 180 for a compressive memoryless cubic
+proc meas::im3_phase {lower upper im3} {
     if {[mag $im3] == 0} {
         error "meas: no IM3 to take a phase from"
     }
+    set reference [cmul [cmul $lower $lower] [list [lindex $upper 0] [expr {-[lindex $upper 1]}]]]
     return [phase_deg [cdiv $im3 $reference]]
+}
+
+# Return the phase of the IM3 at 2 f1 - f2 of a two-tone response, as meas::im3_phase gives it
+proc meas::im3_phase_deg {times values f1 f2 t0 t1} {
+    return [im3_phase {*}[two_tone $times $values $f1 $f2 $t0 $t1]]
 }
