@@ -27,6 +27,11 @@ proc meas::unwrapped_phases {freqs gains} {
             if {[mag $gain] <= 1.0} {
                 error "meas: loop gain is below one at the lowest frequency $f Hz"
             }
+
+            # refuse a loop of the wrong sign, whose margin would otherwise read half a turn high
+            if {abs($phase) >= 90.0} {
+                error "meas: loop gain is not positive at the lowest frequency $f Hz (phase [format %.1f $phase] deg)"
+            }
             set unwrapped $phase
         } else {
             if {$f <= $previous_f} {
@@ -41,7 +46,7 @@ proc meas::unwrapped_phases {freqs gains} {
     return $phases
 }
 
-# Return {pm_deg f_unity} from loop gain samples, frequency ascending
+# Return {pm_deg f_unity} from loop gain samples, frequency ascending, the margin in (-180, 180]
 proc meas::phase_margin {freqs gains} {
     set phases [unwrapped_phases $freqs $gains]
     set previous_f ""
@@ -56,7 +61,9 @@ proc meas::phase_margin {freqs gains} {
             set share [expr {$y0 == $y1 ? 0.0 : $y0 / ($y0 - $y1)}]
             set f_unity [expr {exp($x0 + $share * ($x1 - $x0))}]
             set phase_unity [expr {$previous_unwrapped + $share * ($unwrapped - $previous_unwrapped)}]
-            return [list [expr {180.0 + $phase_unity}] $f_unity]
+
+            # reduce the margin, because a sweep that steps over a fast phase change unwraps a whole turn off
+            return [list [wrap_deg [expr {180.0 + $phase_unity}]] $f_unity]
         }
         set previous_f $f
         set previous_magnitude $magnitude
@@ -65,12 +72,12 @@ proc meas::phase_margin {freqs gains} {
     error "meas: loop gain never falls to one up to $previous_f Hz"
 }
 
-# Return {margin_deg f} of the least 180 + phase wherever the loop gain exceeds one, so that a phase
-# dip inside the band is seen; the first unity crossing counts too
+# Return {margin_deg f} of the least 180 + phase in (-180, 180] wherever the loop gain exceeds one, so
+# that a phase dip inside the band is seen; the first unity crossing counts too
 proc meas::inband_margin {freqs gains} {
     lassign [phase_margin $freqs $gains] least where
     foreach f $freqs gain $gains unwrapped [unwrapped_phases $freqs $gains] {
-        set margin [expr {180.0 + $unwrapped}]
+        set margin [wrap_deg [expr {180.0 + $unwrapped}]]
         if {[mag $gain] > 1.0 && $margin < $least} {
             set least $margin
             set where $f

@@ -221,17 +221,101 @@ test pm-1 {a two-pole loop gives its analytic margin} -body {
     list [near $pm $expected 0.2] [near [expr {$f_unity / $low}] 1.0 0.01]
 } -result {1 1}
 
-test pm-2 {an inverted loop gain (positive feedback) gives no margin} -body {
+# A loop of 60 dB with poles at 100 kHz and 100 MHz
+proc loop_60db {f} {
+    meas::cdiv {1000.0 0.0} [meas::cmul [list 1.0 [expr {$f / 1e5}]] [list 1.0 [expr {$f / 1e8}]]]
+}
+
+# Return {freqs gains} of a loop sampled 100 points a decade from 10 Hz to 100 GHz, times a factor
+proc sampled {loop {factor {constant {1.0 0.0}}}} {
     set freqs {}
     set gains {}
-    for {set i 0} {$i <= 800} {incr i} {
+    for {set i 0} {$i <= 1000} {incr i} {
         set f [expr {10.0 ** (1 + $i / 100.0)}]
         lappend freqs $f
-        lappend gains [meas::cmul {-1.0 0.0} [two_pole $f]]
+        lappend gains [meas::cmul [{*}$loop $f] [{*}$factor $f]]
     }
-    lassign [meas::phase_margin $freqs $gains] pm
-    expr {$pm > 170 || $pm < 10}
+    list $freqs $gains
+}
+
+proc constant {z f} {
+    return $z
+}
+
+proc rotation {degrees} {
+    set radians [expr {$degrees * acos(-1.0) / 180.0}]
+    list [expr {cos($radians)}] [expr {sin($radians)}]
+}
+
+# A whole turn of lag (direction -1) or lead (+1) at frequency f_turn
+proc turn {f_turn direction f} {
+    rotation [expr {$direction * 360.0 * $f / $f_turn}]
+}
+
+# Return {pm_deg f_unity} of that loop in closed form: |T| = 1 is a quadratic in f^2
+proc loop_60db_margin {} {
+    set a [expr {1.0 / (1e5 * 1e5 * 1e8 * 1e8)}]
+    set b [expr {1.0 / (1e5 * 1e5) + 1.0 / (1e8 * 1e8)}]
+    set c [expr {1.0 - 1000.0 * 1000.0}]
+    set f_unity [expr {sqrt((-$b + sqrt($b * $b - 4.0 * $a * $c)) / (2.0 * $a))}]
+    set pm [expr {180.0 - (atan($f_unity / 1e5) + atan($f_unity / 1e8)) * 180.0 / acos(-1.0)}]
+    list $pm $f_unity
+}
+
+test pm-2 {the loop of 60 dB with poles at 100 kHz and 100 MHz reads 51.9 deg} -body {
+    lassign [loop_60db_margin] expected f_expected
+    lassign [meas::phase_margin {*}[sampled loop_60db]] pm f_unity
+    list [format %.1f $expected] [near $pm $expected 0.1] [near [expr {$f_unity / $f_expected}] 1.0 0.01]
+} -result {51.9 1 1}
+
+test pm-6 {the same loop of the wrong sign fails, either side of the half turn} -body {
+    set results {}
+    foreach inverted {{-1.0 1e-9} {-1.0 -1e-9}} {
+        lassign [sampled loop_60db [list constant $inverted]] freqs gains
+        lappend results [catch {meas::phase_margin $freqs $gains} message] [string match {*not positive*} $message] \
+            [catch {meas::inband_margin $freqs $gains} message] [string match {*not positive*} $message]
+    }
+    set results
+} -result {1 1 1 1 1 1 1 1}
+
+test pm-7 {a loop that starts within a quarter turn of positive passes, one beyond it fails} -body {
+    lmap degrees {-85 85 -95 95} {
+        catch {meas::phase_margin {*}[sampled loop_60db [list constant [rotation $degrees]]]}
+    }
+} -result {0 0 1 1}
+
+test pm-8 {a delay of one period at the crossing, a whole turn of lag, keeps the margin} -body {
+    lassign [loop_60db_margin] expected f_expected
+    lassign [meas::phase_margin {*}[sampled loop_60db [list turn $f_expected -1]]] pm
+    near $pm $expected 0.1
 } -result 1
+
+test pm-9 {a whole turn of lead at the crossing keeps the margin too} -body {
+    lassign [loop_60db_margin] expected f_expected
+    lassign [meas::phase_margin {*}[sampled loop_60db [list turn $f_expected 1]]] pm
+    near $pm $expected 0.1
+} -result 1
+
+# A sweep that steps over half a turn of lag at 100 kHz unwraps it as lead, a whole turn off
+#   True phases 0, -10, -200, -150 and -120 deg; the crossing lies halfway between the last two, at -135 deg.
+proc stepped_loop {} {
+    set pi [expr {acos(-1.0)}]
+    set freqs {1e3 1e4 1e5 1e6 1e7}
+    set gains [lmap magnitude {1000.0 300.0 100.0 10.0 0.1} degrees {0 -10 -200 -150 -120} {
+        list [expr {$magnitude * cos($degrees * $pi / 180.0)}] [expr {$magnitude * sin($degrees * $pi / 180.0)}]
+    }]
+    list $freqs $gains
+}
+
+test pm-10 {a loop unwrapped a whole turn off gives its true margin at the crossing} -body {
+    lassign [meas::phase_margin {*}[stepped_loop]] pm f_unity
+    list [near $pm 45.0 1e-9] [near [expr {$f_unity / sqrt(1e13)}] 1.0 1e-9]
+} -result {1 1}
+
+test pm-11 {the same loop gives its true least margin inside the band, where the phase passed -180 deg} -body {
+    lassign [meas::inband_margin {*}[stepped_loop]] margin where
+    list [near $margin -20.0 1e-9] $where
+} -result {1 1e5}
 
 test pm-3 {a loop gain below one at the start fails} -body {
     meas::phase_margin {1e3 1e4} {{0.5 0.0} {0.1 0.0}}

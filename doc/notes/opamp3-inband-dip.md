@@ -22,10 +22,16 @@ crossing, the least in-band margin and the worst aux margin.
 | CC 0.5 pF, RZ 1.2 kΩ | 102.9° / 39.6° | 35.4° / 35.4° | 43.0° (ff_cold) |
 | CC 0.35 pF | 93.2° / 45.8° | not run | 46.4° (ss_cold) |
 | CC 0.5 pF | 80.5° / 33.7° | 83.7° / 81.5° | 57.8° (ss_cold) |
-| third stage halved | 401.7° / 111.9° (aux 19.7°) | 108.9° / 74.7° | 19.7° |
+| third stage halved | 41.7° / 41.7° at most (aux 19.7°) | 108.9° / 74.7° | 19.7° |
 | third stage 1.5 times, CC 0.5 pF | 92.2° / 46.2° | 65.2° / 65.2° | 43.5° |
 | feedforward 1.5 times, CC 0.5 pF | 98.1° / 44.1° | 93.5° / 86.4° | 73.6° |
 | feedforward 1.25 times, CC 0.5 pF | 89.3° / 39.1° | 89.1° / 84.3° | 66.7° |
+
+The run of the halved third stage at ss_cold printed a phase margin of 401.7°, because `loop` then
+returned 180° + phase without reducing it. Reduced into (−180°, 180°], that margin is 41.7°. The
+printed least in-band margin of 111.9° came from the same unreduced phases. Because the crossing counts
+towards the in-band margin, the reduced in-band margin of that run is 41.7° at most. Every other figure
+in the table lies inside (−180°, 180°] and is unchanged by the reduction.
 
 A larger RZ lifts the in-band phase at ss_cold, but at ff_cold it flattens the cascade's gain at
 high frequency and the loop then crosses near 2.8 GHz with 35° left. A weaker third stage makes the
