@@ -133,7 +133,7 @@ proc model::gain_deck {parameters ifs} {
 # the envelope's component at +IF, (XI + j XQ) / 2, and the I output
 proc model::gain_point {freq} {
     lassign [blocks::ac_point gain_[format %g $freq] 4] xi xq outp outn
-    return [list [blocks::cscale 0.5 [meas::cadd $xi [meas::cmul {0.0 1.0} $xq]]] [meas::csub $outp $outn]]
+    return [list [meas::cscale 0.5 [meas::cadd $xi [meas::cmul {0.0 1.0} $xq]]] [meas::csub $outp $outn]]
 }
 
 # Return the conversion gain in dB of the model at one IF: I output against the RF port voltage
@@ -148,7 +148,7 @@ proc model::s11_at {freq} {
     variable source_ohm
     set emf [expr {sqrt(8.0 * $source_ohm * 1e-3 * 10.0 ** ($tone_dbm / 10.0))}]
     lassign [gain_point $freq] port
-    set current [blocks::cscale [expr {1.0 / $source_ohm}] [meas::csub [list $emf 0.0] $port]]
+    set current [meas::cscale [expr {1.0 / $source_ohm}] [meas::csub [list $emf 0.0] $port]]
     return [meas::s11_db $port $current $source_ohm]
 }
 
@@ -192,45 +192,4 @@ proc model::slice_gains {prefix} {
     lassign [blocks::ac_point ${prefix}_ac 6] mainp mainn auxp auxn bbp bbn
     set bb [meas::csub $bbp $bbn]
     return [list [meas::cdiv [meas::csub $mainp $mainn] $bb] [meas::cdiv [meas::csub $auxp $auxn] $bb]]
-}
-
-# Scale a trial term so that the model's change matches the transistors' change in size, with the sign
-# of their projection; the term is linear in its effect. Also return the phase between the two changes.
-proc model::scaled_term {trial transistor without with} {
-    set change [meas::csub $with $without]
-    if {[meas::mag $change] == 0} {
-        error "model: the trial term changed nothing"
-    }
-    set ratio [meas::cdiv [meas::csub $transistor $without] $change]
-    set sign [expr {[lindex $ratio 0] >= 0 ? 1.0 : -1.0}]
-    return [list [expr {$trial * $sign * [meas::mag $ratio]}] [meas::phase_deg [blocks::cscale $sign $ratio]]]
-}
-
-# Return the white density and flicker corner of a noise source from the output densities at the
-# two noise frequencies: transistors, model without the source, model with the trial density
-proc model::noise_term {trial transistor without with} {
-    set squares {}
-    foreach tr $transistor a $without b $with {
-        set change [expr {$b * $b - $a * $a}]
-        if {$change <= 0} {
-            error "model: the trial noise source added nothing"
-        }
-        lappend squares [expr {max($tr * $tr - $a * $a, 0.0) / $change * $trial * $trial}]
-    }
-
-    # white W and corner fc from W (1 + fc / f) at both frequencies
-    lassign $squares low high
-    lassign $blocks::noise_freqs f_low f_high
-    if {$high <= 0} {
-        return {0.0 0.0}
-    }
-    set ratio [expr {$low / $high}]
-    if {$ratio <= 1.0} {
-        return [list [expr {sqrt($high)}] 0.0]
-    }
-    if {$ratio >= $f_high / $f_low} {
-        error "model: noise falls faster than 1/f between [format %g $f_low] and [format %g $f_high] Hz (ratio [format %.3g $ratio])"
-    }
-    set corner [expr {($ratio - 1.0) / (1.0 / $f_low - $ratio / $f_high)}]
-    return [list [expr {sqrt($high / (1.0 + $corner / $f_high))}] $corner]
 }

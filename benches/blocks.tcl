@@ -205,148 +205,6 @@ proc blocks::mixer_phasors {load} {
         [meas::dft_bin $times $vq $if_freq $t0 $t1]]
 }
 
-# Complex helpers beyond meas
-proc blocks::cscale {a z} {
-    return [list [expr {$a * [lindex $z 0]}] [expr {$a * [lindex $z 1]}]]
-}
-
-proc blocks::conj {z} {
-    return [list [lindex $z 0] [expr {-[lindex $z 1]}]]
-}
-
-# Return the residuals of the mixer's baseband equivalent against the runs, for the unknowns
-# {kr ki rsw crf cn} in ohm and pF; each run is {load x current vb}
-proc blocks::mixer_residuals {unknowns runs} {
-    variable lo_freq
-    variable if_freq
-    lassign $unknowns kr ki rsw crf cn
-    set pi [expr {acos(-1.0)}]
-    set kc [list $kr $ki]
-    set k2 [expr {$kr * $kr + $ki * $ki}]
-    set rs 100.0
-    set gsh [expr {(1.0 - $k2) / (2.0 * ($rs + $rsw))}]
-    set residuals {}
-    foreach run $runs {
-        lassign $run load x current vb
-        set scale [expr {1.0 / [meas::mag $x]}]
-        set env [meas::csub $current [meas::cmul [list 0.0 [expr {2.0 * $pi * ($lo_freq + $if_freq) * $crf * 1e-12}]] $x]]
-        set first [meas::csub [cscale $rsw $env] [meas::csub $x [meas::cmul $kc $vb]]]
-        set load_admittance [list [expr {1.0 / (2.0 * $load)}] [expr {2.0 * $pi * $if_freq * $cn * 1e-12 / 2.0}]]
-        set delivered [meas::csub [meas::cmul [cscale 0.5 [conj $kc]] $env] [cscale $gsh $vb]]
-        set second [cscale [expr {2.0 * ($rs + $rsw)}] [meas::csub [meas::cmul $vb $load_admittance] $delivered]]
-        foreach value [concat $first $second] {
-            lappend residuals [expr {$value * $scale}]
-        }
-    }
-    return $residuals
-}
-
-# Solve a small dense linear system by Gaussian elimination with pivoting
-proc blocks::solve {matrix vector} {
-    set n [llength $vector]
-    for {set col 0} {$col < $n} {incr col} {
-        set pivot $col
-        for {set row [expr {$col + 1}]} {$row < $n} {incr row} {
-            if {abs([lindex $matrix $row $col]) > abs([lindex $matrix $pivot $col])} {
-                set pivot $row
-            }
-        }
-        if {abs([lindex $matrix $pivot $col]) < 1e-300} {
-            error "blocks: singular normal equations in the mixer fit"
-        }
-        set swap [lindex $matrix $col]
-        lset matrix $col [lindex $matrix $pivot]
-        lset matrix $pivot $swap
-        set swap [lindex $vector $col]
-        lset vector $col [lindex $vector $pivot]
-        lset vector $pivot $swap
-        for {set row [expr {$col + 1}]} {$row < $n} {incr row} {
-            set factor [expr {[lindex $matrix $row $col] / [lindex $matrix $col $col]}]
-            for {set k $col} {$k < $n} {incr k} {
-                lset matrix $row $k [expr {[lindex $matrix $row $k] - $factor * [lindex $matrix $col $k]}]
-            }
-            lset vector $row [expr {[lindex $vector $row] - $factor * [lindex $vector $col]}]
-        }
-    }
-    set result [lrepeat $n 0.0]
-    for {set row [expr {$n - 1}]} {$row >= 0} {incr row -1} {
-        set sum [lindex $vector $row]
-        for {set k [expr {$row + 1}]} {$k < $n} {incr k} {
-            set sum [expr {$sum - [lindex $matrix $row $k] * [lindex $result $k]}]
-        }
-        lset result $row [expr {$sum / [lindex $matrix $row $row]}]
-    }
-    return $result
-}
-
-# Return the largest residual of the mixer fit
-proc blocks::mixer_misfit {unknowns runs} {
-    set norm 0.0
-    foreach value [mixer_residuals $unknowns $runs] {
-        set norm [expr {$norm + $value * $value}]
-    }
-    return $norm
-}
-
-# Fit the mixer's baseband equivalent to the runs by damped Gauss-Newton; return {kc rsw crf cn residual}
-proc blocks::mixer_fit {runs rsw_guess} {
-    variable lo_freq
-    variable if_freq
-    # start from the conversion of the first run with 0.4 pF at RF and 10 pF at baseband
-    lassign [lindex $runs 0] load x current vb
-    set omega [expr {2.0 * acos(-1.0) * ($lo_freq + $if_freq)}]
-    set env [meas::csub $current [meas::cmul [list 0.0 [expr {$omega * 0.4e-12}]] $x]]
-    set kc [meas::cdiv [meas::csub $x [cscale $rsw_guess $env]] $vb]
-    set unknowns [list {*}$kc $rsw_guess 0.4 10.0]
-    set damping 1e-3
-    set misfit [mixer_misfit $unknowns $runs]
-    for {set iteration 0} {$iteration < 100} {incr iteration} {
-        set residuals [mixer_residuals $unknowns $runs]
-        set jacobian {}
-        foreach index {0 1 2 3 4} {
-            set value [lindex $unknowns $index]
-            set delta [expr {1e-6 * max(abs($value), 1.0)}]
-            set moved $unknowns
-            lset moved $index [expr {$value + $delta}]
-            lappend jacobian [lmap a [mixer_residuals $moved $runs] b $residuals {expr {($a - $b) / $delta}}]
-        }
-
-        # normal equations (J^T J + damping diag) d = -J^T r
-        set normal {}
-        set right {}
-        foreach row $jacobian {
-            lappend normal [lmap other $jacobian {
-                set sum 0.0
-                foreach a $row b $other {set sum [expr {$sum + $a * $b}]}
-                set sum
-            }]
-            set sum 0.0
-            foreach a $row b $residuals {set sum [expr {$sum - $a * $b}]}
-            lappend right $sum
-        }
-        for {set index 0} {$index < 5} {incr index} {
-            lset normal $index $index [expr {[lindex $normal $index $index] * (1.0 + $damping)}]
-        }
-        set step [solve $normal $right]
-        set trial [lmap value $unknowns delta $step {expr {$value + $delta}}]
-        set physical [expr {[lindex $trial 2] > 0 && [lindex $trial 3] >= 0 && [lindex $trial 4] > 0}]
-        if {$physical && [set next [mixer_misfit $trial $runs]] <= $misfit} {
-            set unknowns $trial
-            set improvement [expr {$misfit - $next}]
-            set misfit $next
-            set damping [expr {max($damping / 10.0, 1e-12)}]
-            if {$improvement <= 1e-14 * max($misfit, 1e-30)} break
-        } else {
-            set damping [expr {$damping * 10.0}]
-            if {$damping > 1e12} break
-        }
-    }
-    set largest 0.0
-    foreach value [mixer_residuals $unknowns $runs] {set largest [expr {max($largest, abs($value))}]}
-    lassign $unknowns kr ki rsw crf cn
-    return [list [list $kr $ki] $rsw [expr {$crf * 1e-12}] [expr {$cn * 1e-12}] $largest]
-}
-
 # Return the phasors {re im} of the vectors that wrdata listed for a one-point AC run, in order
 proc blocks::ac_point {name count} {
     set columns [meas::read_columns [file join $bench::dir $name.txt] [expr {3 * $count}]]
@@ -368,10 +226,10 @@ proc blocks::slice_ac {freq} {
     # differential quantities halved: one side's signal, as the model's half circuit sees it
     set side {}
     foreach {name plus minus} {bb bbp bbn in inp inn main mainp mainn lnta lntap lntan aux auxp auxn out outp outn irb irbp irbn ilnta ilntap ilntan} {
-        dict set side $name [cscale 0.5 [meas::csub [dict get $values $plus] [dict get $values $minus]]]
+        dict set side $name [meas::cscale 0.5 [meas::csub [dict get $values $plus] [dict get $values $minus]]]
     }
     # the ideal source's current is taken out of its + node, so flip it into the slice
-    dict set side isrc [cscale -0.5 [meas::csub [dict get $values isrcp] [dict get $values isrcn]]]
+    dict set side isrc [meas::cscale -0.5 [meas::csub [dict get $values isrcp] [dict get $values isrcn]]]
     return $side
 }
 
@@ -390,56 +248,10 @@ proc blocks::noise_densities {stem} {
     return $result
 }
 
-# Return {a0 f1} of a one-pole op-amp with the measured gain at low frequency and in size at one
-# frequency. The phase lag beyond the first pole is left out: the model's TIA inputs carry no
-# capacitance, so a second pole placed by the phase at 20 MHz leaves the aux loop a few degrees of
-# margin and the model rings, while the gain at the IF moves by less than 0.02 dB (tt).
-proc blocks::opamp_pole {low gain freq} {
-    set a0 [meas::mag $low]
-    set magnitude [meas::mag $gain]
-    if {$magnitude >= $a0} {
-        error "blocks: op-amp gain [format %.4g $magnitude] at $freq Hz is not below its low-frequency gain [format %.4g $a0]"
-    }
-    return [list $a0 [expr {$freq / sqrt(($a0 / $magnitude) ** 2 - 1.0)}]]
-}
-
-# Return the model's block parameters from the slice runs, as a dict, with checks printed
+# Return the model's block parameters from the slice runs, as a dict
 proc blocks::slice_parameters {} {
     variable if_freq
-    set pi [expr {acos(-1.0)}]
-    set omega [expr {2.0 * $pi * $if_freq}]
-    set low [slice_ac 10e3]
-    set here [slice_ac $if_freq]
-
-    # RB and the main feedback from the current through RB
-    set irb [dict get $here irb]
-    set rb [meas::cdiv [meas::csub [dict get $here bb] [dict get $here in]] $irb]
-    set feedback [meas::cdiv $irb [meas::csub [dict get $here in] [dict get $here main]]]
-    dict set parameters rb [lindex $rb 0]
-    dict set parameters rf1 [expr {1.0 / [lindex $feedback 0]}]
-    dict set parameters cf1 [expr {[lindex $feedback 1] / $omega}]
-
-    # aux feedback from the LNTA current, the LNTA from its input and output
-    set ilnta [dict get $here ilnta]
-    set feedback [meas::cdiv $ilnta [meas::csub [dict get $here lnta] [dict get $here aux]]]
-    dict set parameters rf2 [expr {1.0 / [lindex $feedback 0]}]
-    dict set parameters cf2 [expr {[lindex $feedback 1] / $omega}]
-    set gm [meas::cdiv [cscale -1.0 $ilnta] [dict get $here bb]]
-    dict set parameters gm [meas::mag $gm]
-    dict set parameters gm_phase_deg [meas::phase_deg $gm]
-    set input [meas::cdiv [meas::csub [dict get $here isrc] $irb] [dict get $here bb]]
-    dict set parameters cinl [expr {[lindex $input 1] / $omega}]
-
-    # op-amps loaded as in the slice: -out/in
-    foreach {key in out} {m in main a lnta aux} {
-        set gain_low [meas::cdiv [cscale -1.0 [dict get $low $out]] [dict get $low $in]]
-        set gain [meas::cdiv [cscale -1.0 [dict get $here $out]] [dict get $here $in]]
-        lassign [opamp_pole $gain_low $gain $if_freq] a0 f1
-        dict set parameters a0$key $a0
-        dict set parameters f1$key $f1
-        dict set parameters f2$key 1e15
-    }
-    return $parameters
+    return [meas::slice_parameters [slice_ac 10e3] [slice_ac $if_freq] $if_freq]
 }
 
 # Return the per-side two-tone phasors of the slice run: {name {f1 f2 im3}} for bb, main, aux, ilnta
@@ -461,14 +273,4 @@ proc blocks::slice_two_tone {} {
             [meas::dft_bin $times $wave [expr {2.0 * $f1 - $f2}] $t0 $t1]]
     }
     return $result
-}
-
-# Return the LNTA's cubic coefficient g3 from its two-tone current, with the model's sign
-#   The model draws gm v + g3 v^3 out of the output, so the current delivered is its negative.
-proc blocks::lnta_cubic {phasors} {
-    lassign [dict get $phasors bb] v1 v2
-    lassign [dict get $phasors ilnta] i1 i2 im3
-    set reference [meas::cmul [meas::cmul $v1 $v1] [conj $v2]]
-    set ratio [meas::cdiv [cscale -1.0 $im3] $reference]
-    return [list [expr {4.0 / 3.0 * [lindex $ratio 0]}] [expr {4.0 / 3.0 * [lindex $ratio 1]}]]
 }

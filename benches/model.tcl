@@ -30,11 +30,11 @@ set runs {}
 foreach load $blocks::loads {
     lassign [blocks::mixer_phasors $load] port current vi vq
     # the envelope above the LO is (VI + j VQ) / 2 in the model's sense of Q
-    set upper [blocks::cscale 0.5 [meas::cadd $vi [meas::cmul {0.0 1.0} $vq]]]
-    set lower [blocks::cscale 0.5 [meas::csub $vi [meas::cmul {0.0 1.0} $vq]]]
+    set upper [meas::cscale 0.5 [meas::cadd $vi [meas::cmul {0.0 1.0} $vq]]]
+    set lower [meas::cscale 0.5 [meas::csub $vi [meas::cmul {0.0 1.0} $vq]]]
     lappend runs [list $load $port $current [expr {[meas::mag $upper] >= [meas::mag $lower] ? $upper : $lower}]]
 }
-lassign [blocks::mixer_fit $runs [expr {2.0 * $rsw_switching}]] kc mixer_rsw crf cn residual
+lassign [meas::mixer_fit $runs [expr {2.0 * $rsw_switching}] $blocks::lo_freq $blocks::if_freq] kc mixer_rsw crf cn residual
 set parameters [dict create \
     k [meas::mag $kc] phi [expr {atan2([lindex $kc 1], [lindex $kc 0])}] rsw $mixer_rsw rs $model::source_ohm \
     crf $crf flo 1e9 cn $cn]
@@ -43,8 +43,8 @@ bench::progress "mixer: k [format %.4f [meas::mag $kc]], rsw [format %.2f $mixer
 # Take the slice's linear parameters, the LNTA's cubic term and its noise
 set parameters [dict merge $parameters [blocks::slice_parameters]]
 set phasors [blocks::slice_two_tone]
-lassign [blocks::lnta_cubic $phasors] g3 g3_quadrature
-lassign [model::noise_term 1.0 [blocks::noise_densities slice_noise_lnta] {0.0 0.0} {1.0 1.0}] inl fcl
+lassign [meas::lnta_cubic $phasors] g3 g3_quadrature
+lassign [meas::noise_term 1.0 [blocks::noise_densities slice_noise_lnta] {0.0 0.0} {1.0 1.0} $blocks::noise_freqs] inl fcl
 dict set parameters g3 $g3
 dict set parameters inl $inl
 dict set parameters fcl $fcl
@@ -70,15 +70,15 @@ set main_im3 [lindex [dict get $phasors main] 2]
 set aux_im3 [lindex [dict get $phasors aux] 2]
 lassign [model::slice_im3 model_without] main_without aux_without
 lassign [model::slice_im3 model_with] main_with aux_with
-lassign [model::scaled_term [dict get $model::trial k3m] $main_im3 $main_without $main_with] k3m k3m_phase
-lassign [model::scaled_term [dict get $model::trial k3a] $aux_im3 $aux_without $aux_with] k3a k3a_phase
+lassign [meas::scaled_term [dict get $model::trial k3m] $main_im3 $main_without $main_with] k3m k3m_phase
+lassign [meas::scaled_term [dict get $model::trial k3a] $aux_im3 $aux_without $aux_with] k3a k3a_phase
 dict set parameters k3m $k3m
 dict set parameters k3a $k3a
 foreach key {m a} output {main aux} {
-    lassign [model::noise_term [dict get $model::trial en$key] \
+    lassign [meas::noise_term [dict get $model::trial en$key] \
         [blocks::noise_densities slice_noise_$output] \
         [blocks::noise_densities model_without_noise_$output] \
-        [blocks::noise_densities model_with_noise_$output]] density corner
+        [blocks::noise_densities model_with_noise_$output] $blocks::noise_freqs] density corner
     dict set parameters en$key $density
     dict set parameters fc$key $corner
 }

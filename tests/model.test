@@ -5,6 +5,7 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root meas spectrum.tcl]
+source [file join $root meas fit.tcl]
 set model_build [file join $root build model]
 set model_runs [file join $root build tests model]
 set channel [file join $root model channel.spice]
@@ -451,5 +452,164 @@ test model-7 {lnta_bb two-tone IM3 current is (3/4) g3 A^3 and its phase follows
     }
     set result
 } -result {1 1 1 1}
+
+# Parameter fits on the model's own runs
+test model-8 {the mixer fit gives mixer_bb's parameters back from its AC runs at two loads} -body {
+    puts "model-8: the mixer fit gives mixer_bb's parameters back from its AC runs at two loads"
+    set truth {k 0.85 phi 0.2 rsw 18.0 crf 0.6e-12 cn 12e-12}
+    set lines [list "* mixer_bb fit" \
+        ".model mixer mixer_bb k=[dict get $truth k] phi=[dict get $truth phi] rsw=[dict get $truth rsw] rs=100 crf=[dict get $truth crf] flo=1e9" \
+        "vi ei 0 dc 0 ac 1" \
+        "vq eq 0 dc 0 ac 1 -90"]
+    foreach load {60 240} {
+        lappend lines \
+            "rsi$load ei si$load 100" "rsq$load eq sq$load 100" \
+            "vxi$load si$load xi$load dc 0" "vxq$load sq$load xq$load dc 0" \
+            "nmix$load xi$load xq$load bip$load bin$load bqp$load bqn$load mixer"
+        foreach node {bip bin bqp bqn} {
+            lappend lines "rl$node$load $node$load 0 $load" "cn$node$load $node$load 0 [dict get $truth cn]"
+        }
+    }
+    set names {}
+    foreach load {60 240} {
+        lappend names xi$load v(xi$load) xq$load v(xq$load) ii$load i(vxi$load) iq$load i(vxq$load) \
+            vi$load v(bip$load,bin$load) vq$load v(bqp$load,bqn$load)
+    }
+    lappend lines ".control" "set num_threads=1" "set numdgt=12" "ac lin 1 20meg 20meg" [print_complex $names] ".endc" ".end"
+    set values [printed [run_model mixer_fit [join $lines \n]] mixer_fit]
+
+    # the envelope above the LO is (I + j Q) / 2 of each pair of rails
+    set runs {}
+    foreach load {60 240} {
+        set envelopes {}
+        foreach {i q} {xi xq ii iq vi vq} {
+            lappend envelopes [cscale [meas::cadd [complex_of $values $i$load] [meas::cmul {0.0 1.0} [complex_of $values $q$load]]] 0.5]
+        }
+        lappend runs [list $load {*}$envelopes]
+    }
+    lassign [meas::mixer_fit $runs 36.0 1e9 20e6] kc rsw crf cn residual
+    set k [meas::mag $kc]
+    set phi [expr {atan2([lindex $kc 1], [lindex $kc 0])}]
+    report [format "fitted k %.6f phi %.6f rsw %.4f ohm crf %.5g F cn %.5g F, residual %.2g" $k $phi $rsw $crf $cn $residual]
+    list [near $k 0.85 1e-5] [near $phi 0.2 1e-5] [near $rsw 18.0 1e-3] \
+        [near [expr {$crf / 0.6e-12}] 1.0 1e-4] [near [expr {$cn / 12e-12}] 1.0 1e-4] [expr {$residual <= 1e-6}]
+} -result {1 1 1 1 1 1}
+
+test model-9 {lnta_cubic reads lnta_bb's g3 back from its two-tone current, either sign} -body {
+    puts "model-9: lnta_cubic reads lnta_bb's g3 back from its two-tone current, either sign"
+    set gm 0.01
+    set g3 0.02
+    set amplitude 0.05
+    set deck [join [list \
+        "* lnta_bb cubic fit" \
+        ".model expansive lnta_bb gm=$gm g3=$g3" \
+        ".model compressive lnta_bb gm=$gm g3=[expr {-$g3}]" \
+        "vfirst mid 0 dc 0 sin(0 $amplitude 20meg 0 0 30)" \
+        "vsecond in mid dc 0 sin(0 $amplitude 30meg 0 0 -50)" \
+        "nexpansive in oute expansive" \
+        "vloade oute 0 dc 0" \
+        "ncompressive in outc compressive" \
+        "vloadc outc 0 dc 0" \
+        ".control" \
+        "set num_threads=1" \
+        "tran 10p 120n 0 10p" \
+        "linearize v(in) i(vloade) i(vloadc)" \
+        "wrdata lnta_fit.txt v(in) i(vloade) i(vloadc)" \
+        ".endc" \
+        ".end"] \n]
+    set folder [run_model lnta_fit $deck]
+    lassign [meas::read_columns [file join $folder lnta_fit.txt] 6] times input - expansive - compressive
+
+    # the load sources carry the current that the LNTA delivers, as the slice's sense source does
+    set bb [lmap freq {20e6 30e6 10e6} {meas::dft_bin $times $input $freq 20e-9 120e-9}]
+    set result {}
+    foreach name {expansive compressive} expected [list $g3 [expr {-$g3}]] {
+        set ilnta [lmap freq {20e6 30e6 10e6} {meas::dft_bin $times [set $name] $freq 20e-9 120e-9}]
+        lassign [meas::lnta_cubic [dict create bb $bb ilnta $ilnta]] real quadrature
+        report [format "%s: g3 %.5g + j %.2g A/V^3, expected %.5g" $name $real $quadrature $expected]
+        lappend result [near [expr {$real / $expected}] 1.0 0.01] [expr {abs($quadrature) <= 0.01 * $g3}]
+    }
+    set result
+} -result {1 1 1 1}
+
+test model-10 {opamp_pole reads opamp_bb's gain and first pole back} -body {
+    puts "model-10: opamp_pole reads opamp_bb's gain and first pole back"
+    set deck [join [list \
+        "* opamp_bb pole" \
+        ".model amplifier opamp_bb a0=1000 f1=1e6 f2=1e12" \
+        "vin in 0 dc 0 ac 1" \
+        "namp in out amplifier" \
+        ".control" \
+        "set num_threads=1" \
+        "set numdgt=12" \
+        "ac lin 1 10k 10k" \
+        [print_complex {low v(out)}] \
+        "ac lin 1 20meg 20meg" \
+        [print_complex {high v(out)}] \
+        ".endc" \
+        ".end"] \n]
+    set values [printed [run_model opamp_pole $deck] opamp_pole]
+
+    # the op-amp inverts, as the slice's -out/in takes it
+    set low [cscale [complex_of $values low] -1.0]
+    set high [cscale [complex_of $values high] -1.0]
+    lassign [meas::opamp_pole $low $high 20e6] a0 f1
+    report [format "a0 %.3f, f1 %.5g Hz, against 1000 and 1e6" $a0 $f1]
+    list [near $a0 1000.0 0.1] [near [expr {$f1 / 1e6}] 1.0 1e-3]
+} -result {1 1}
+
+test model-11 {scaled_term sets opamp_bb's k3 from runs without and with a trial k3, either sign} -body {
+    puts "model-11: scaled_term sets opamp_bb's k3 from runs without and with a trial k3, either sign"
+    set a0 1000.0
+    set amplitude 1e-4
+    set lines [list "* opamp_bb cubic fit"]
+    foreach name {compressive expansive without with} k3 {0.37 -0.37 0.0 1.0} {
+        lappend lines ".model $name opamp_bb a0=$a0 f1=1e10 f2=1e12 k3=$k3" "n$name in out$name $name"
+    }
+    lappend lines \
+        "vfirst mid 0 dc 0 sin(0 $amplitude 20meg)" \
+        "vsecond in mid dc 0 sin(0 $amplitude 30meg)" \
+        ".control" "set num_threads=1" "tran 10p 120n 0 10p" \
+        "linearize v(outcompressive) v(outexpansive) v(outwithout) v(outwith)" \
+        "wrdata opamp_fit.txt v(outcompressive) v(outexpansive) v(outwithout) v(outwith)" ".endc" ".end"
+    set folder [run_model opamp_fit [join $lines \n]]
+    lassign [meas::read_columns [file join $folder opamp_fit.txt] 8] times compressive - expansive - without - with
+    set products {}
+    foreach name {compressive expansive without with} {
+        dict set products $name [meas::dft_bin $times [set $name] 10e6 20e-9 120e-9]
+    }
+    set result {}
+    foreach name {compressive expansive} expected {0.37 -0.37} {
+        lassign [meas::scaled_term 1.0 [dict get $products $name] [dict get $products without] [dict get $products with]] k3 phase
+        report [format "%s: k3 %.5f, expected %.5f, %.2f deg off" $name $k3 $expected $phase]
+        lappend result [near [expr {$k3 / $expected}] 1.0 0.01] [expr {abs($phase) <= 1.0}]
+    }
+    set result
+} -result {1 1 1 1}
+
+test model-12 {noise_term sets opamp_bb's density and flicker corner from runs without and with a trial density} -body {
+    puts "model-12: noise_term sets opamp_bb's density and flicker corner from runs without and with a trial density"
+    # each op-amp's input is held by a 1 kohm resistor, whose noise stands for the rest of the circuit
+    set lines [list "* opamp_bb noise fit" "vdrive drive 0 dc 0 ac 1" "rdrive drive 0 1k"]
+    foreach name {truth without with} parameters {{en=3e-9 fc=2e6} {en=0 fc=0} {en=1e-9 fc=0}} {
+        lappend lines ".model $name opamp_bb a0=100 f1=1e10 f2=1e12 $parameters" \
+            "r$name in$name 0 1k" "n$name in$name out$name $name"
+    }
+    lappend lines ".control" "set num_threads=1" "set numdgt=12"
+    foreach name {truth without with} {
+        foreach freq {1e6 10e6} {
+            set key ${name}_[expr {$freq == 1e6 ? "low" : "high"}]
+            lappend lines "noise v(out$name) vdrive lin 1 $freq $freq" "let $key = onoise_spectrum" "print $key" "setplot const"
+        }
+    }
+    lappend lines ".endc" ".end"
+    set values [printed [run_model opamp_noise [join $lines \n]] opamp_noise]
+    foreach name {truth without with} {
+        set $name [list [dict get $values ${name}_low] [dict get $values ${name}_high]]
+    }
+    lassign [meas::noise_term 1e-9 $truth $without $with {1e6 10e6}] density corner
+    report [format "density %.5g V/rtHz, corner %.5g Hz, against 3e-9 and 2e6" $density $corner]
+    list [near [expr {$density / 3e-9}] 1.0 1e-3] [near [expr {$corner / 2e6}] 1.0 1e-3]
+} -result {1 1}
 
 cleanupTests
