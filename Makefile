@@ -67,6 +67,7 @@ typical: netlist layout extract model
 # Measurement tests, then every sign-off configuration
 test: netlist layout extract model
 	$(TCLSH) tests/all.tcl
+	$(TCLSH) doc/runs.tcl build/signoff/commit.txt
 	@status=0; for config in $(RUN_CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || status=1; \
@@ -77,6 +78,7 @@ test: netlist layout extract model
 # Recorded transistor two-tone run at typical (too long for CI)
 .PHONY: twotone
 twotone: netlist
+	$(TCLSH) doc/runs.tcl build/signoff/twotone.commit.txt
 	signoff sim signoff/tiara.toml twotone --corner tt
 
 # The benches at crossed corners of process, passives, supply and temperature (too long for CI)

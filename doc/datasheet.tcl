@@ -12,6 +12,7 @@ namespace eval sheet {
 }
 
 source [file join $sheet::root meas spectrum.tcl]
+source [file join $sheet::root doc runs.tcl]
 
 # Input checks and plain readers
 
@@ -54,6 +55,10 @@ proc sheet::stamp {path} {
         fail "cannot read [shown_path $path]"
     }
     return [clock format [file mtime $path] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
+}
+
+proc sheet::record_stamp {record} {
+    return [clock format [dict get $record time] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
 }
 
 # Return a signoff report as a dict, with its verdict
@@ -548,14 +553,41 @@ if {$typical eq ""} {
     sheet::fail "signoff/tiara.toml has no corner of process tt"
 }
 
-# Name the runs
-if {[catch {exec git -C $root rev-parse --short HEAD} commit]} {
-    sheet::fail "cannot read the commit of $root: $commit"
+# Name the runs and refuse any of another commit, of a dirty tree or older than the sign-off
+if {[catch {runs::head $root} head]} {
+    sheet::fail $head
 }
+set allow_dirty [expr {[info exists env(DATASHEET_ALLOW_DIRTY)] && $env(DATASHEET_ALLOW_DIRTY) eq "1"}]
+if {[dict get $head dirty]} {
+    if {!$allow_dirty} {
+        sheet::fail "the checked-out tree has uncommitted changes to tracked files (DATASHEET_ALLOW_DIRTY=1 accepts it)"
+    }
+    sheet::progress "the checked-out tree has uncommitted changes to tracked files"
+}
+set commit [string range [dict get $head commit] 0 11]
 set tiara_report [file join $build signoff tiara report.json]
 set signoff_verdict [dict get [sheet::read_report $tiara_report] verdict]
 set slice_json [sheet::read_report $slice_report]
-set signoff_run "signoff run of commit $commit"
+set signoff_after [dict create time [file mtime $tiara_report] words "the tiara sign-off report [sheet::shown_path $tiara_report]"]
+set records {}
+foreach {key words path after outputs} [list \
+    signoff "sign-off runs of make test" commit.txt {} [list $slice_report $tiara_report] \
+    codes "codes run of make datasheet" codes.commit.txt $signoff_after [lmap name $names {file join $codes_spec $name command.log}] \
+    twotone "two-tone run of make twotone" twotone.commit.txt $signoff_after [list $twotone_log]] {
+    if {[catch {
+        set record [runs::read_record [file join $build signoff $path]]
+        set notice [runs::check $words $record $head $allow_dirty $after]
+        runs::check_outputs $words $record $outputs
+    } message]} {
+        sheet::fail [string map [list $root/ ""] $message]
+    }
+    if {$notice ne ""} {
+        sheet::progress $notice
+    }
+    dict set records $key $record
+    sheet::progress "commit [runs::shown $record] for the $words"
+}
+set signoff_run "signoff run of commit [runs::shown [dict get $records signoff]]"
 set codes_run "codes run"
 set twotone_run "two-tone record"
 set note [sheet::read_text $crossed_note]
@@ -563,13 +595,13 @@ if {![regexp {`make crossed` on commit (\w+)} $note -> crossed_commit]} {
     sheet::fail "[sheet::shown_path $crossed_note] names no run of make crossed"
 }
 set runs_table [join [list \
-    "| run | what it is | folder | written | verdict |" \
-    "|---|---|---|---|---|" \
-    "| $signoff_run | `signoff run signoff/tiara.toml` (`make test`) | `[sheet::shown_path [file dirname $tiara_report]]` | [sheet::stamp $tiara_report] | SIGNOFF $signoff_verdict |" \
-    "| slice signoff run | `signoff run signoff/slice.toml` (`make test`) | `[sheet::shown_path [file dirname $slice_report]]` | [sheet::stamp $slice_report] | SIGNOFF [dict get $slice_json verdict] |" \
-    "| $codes_run | `signoff sim signoff/tiara.toml codes` (`make datasheet`) | `[sheet::shown_path [file dirname [file dirname $codes_spec]]]` | [sheet::stamp [file join $codes_spec $typical command.log]] | not a sign-off |" \
-    "| $twotone_run | `signoff sim signoff/tiara.toml twotone --corner tt` (`make twotone`) | `[sheet::shown_path [file dirname [file dirname [file dirname [file dirname $twotone_log]]]]]` | [sheet::stamp $twotone_log] | not a sign-off |" \
-    "| crossed corners | `make crossed` on commit $crossed_commit, recorded in `[sheet::shown_path $crossed_note]` | | | |"] \n]
+    "| run | what it is | commit | folder | started | written | verdict |" \
+    "|---|---|---|---|---|---|---|" \
+    "| $signoff_run | `signoff run signoff/tiara.toml` (`make test`) | [runs::shown [dict get $records signoff]] | `[sheet::shown_path [file dirname $tiara_report]]` | [sheet::record_stamp [dict get $records signoff]] | [sheet::stamp $tiara_report] | SIGNOFF $signoff_verdict |" \
+    "| slice signoff run | `signoff run signoff/slice.toml` (`make test`) | [runs::shown [dict get $records signoff]] | `[sheet::shown_path [file dirname $slice_report]]` | [sheet::record_stamp [dict get $records signoff]] | [sheet::stamp $slice_report] | SIGNOFF [dict get $slice_json verdict] |" \
+    "| $codes_run | `signoff sim signoff/tiara.toml codes` (`make datasheet`) | [runs::shown [dict get $records codes]] | `[sheet::shown_path [file dirname [file dirname $codes_spec]]]` | [sheet::record_stamp [dict get $records codes]] | [sheet::stamp [file join $codes_spec $typical command.log]] | not a sign-off |" \
+    "| $twotone_run | `signoff sim signoff/tiara.toml twotone --corner tt` (`make twotone`) | [runs::shown [dict get $records twotone]] | `[sheet::shown_path [file dirname [file dirname [file dirname [file dirname $twotone_log]]]]]` | [sheet::record_stamp [dict get $records twotone]] | [sheet::stamp $twotone_log] | not a sign-off |" \
+    "| crossed corners | `make crossed`, recorded in `[sheet::shown_path $crossed_note]` | $crossed_commit | | | | |"] \n]
 
 # List the corners
 set lines [list "| corner | MOS | passives | VDD | temperature |" "|---|---|---|---|---|"]
