@@ -571,7 +571,7 @@ set slice_json [sheet::read_report $slice_report]
 set signoff_after [dict create time [file mtime $tiara_report] words "the tiara sign-off report [sheet::shown_path $tiara_report]"]
 set records {}
 foreach {key words path after outputs} [list \
-    signoff "sign-off runs of make test" commit.txt {} [list $slice_report $tiara_report] \
+    signoff "sign-off of make test" commit.txt {} [list $slice_report $tiara_report] \
     codes "codes run of make datasheet" codes.commit.txt $signoff_after [lmap name $names {file join $codes_spec $name command.log}] \
     twotone "two-tone run of make twotone" twotone.commit.txt $signoff_after [list $twotone_log]] {
     if {[catch {
