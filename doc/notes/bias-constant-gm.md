@@ -25,8 +25,9 @@ drains sit at diode levels near 0.3 V instead of at VBP.
 | ss_cold | 14.5 µA | 1.73 mA | 1.000 | 19.2 mS | 25.3 dB | 89.3° |
 | ff_cold | 22.1 µA | 2.75 mA | 1.019 | 24.0 mS | 30.1 dB | 83.5° |
 
-These figures come from `benches/blocks/bias_loop.spice` (the real `bias` and four LNTAs, ideal aux
-TIAs with 510 Ω and 0.42 pF). In the held receiver the ratio stays between 0.999 and 1.024 at the
+These figures come from `benches/blocks/bias_loop.spice` of commit 88ee381 at the corner of each row
+(the real `bias` and four LNTAs, ideal aux TIAs with 510 Ω and 0.42 pF). In the held receiver of the
+same commit (schematics) the ratio stays between 0.999 and 1.024 at the
 locked corners and the six crossings of `crossed/crossed.toml` (fs and sf at 1.2 V, 27 °C; ff at
 1.08 V, 85 °C; ss at 1.32 V, 85 °C; ss with bcs passives at 1.08 V, −40 °C; ff with wcs passives at
 1.32 V, −40 °C). The highest is ff with wcs passives, where VBN sits 90 mV under the LNTA output.
@@ -38,7 +39,8 @@ from 1.08 V to 1.32 V at tt (channel-length modulation in the beta multiplier), 
 
 ## Replica ratio off by 3 %
 
-The first replica, a diode-connected 1/40 NMOS with a 0.5 µm wide rppd of 40 times the LNTA's
+The runs of this section and of the next were made in working trees between commits 56ec347 and
+1869da8 that were not committed, at the corners that they name. The first replica, a diode-connected 1/40 NMOS with a 0.5 µm wide rppd of 40 times the LNTA's
 length-for-width, gave I_LNTA/(40 I_replica) of 0.967 at ss_hot and 1.008 at ff_cold in a sizing run
 of the reference, the replica and one LNTA (output held at 0.4533·VDD). Two causes add up:
 
@@ -61,4 +63,4 @@ printed an aux output 29 mV below VCM (`out_vcm_offset_mv`). That mirror ran at 
 ninth of the error. A copy of the NMOS replica as the sink fixed tt (3 mV) but went into triode at
 ss_hot, where VBP is 0.33 V (25 mV of offset), and the common-mode pair lost its headroom at ff_cold,
 where VBP is 0.66 V (−28 mV). Moving the pair's output onto the diode M29 solved both, and the largest
-aux offset is now 11 mV (ff with wcs passives).
+aux offset in the held receiver of commit 88ee381 is 11 mV (ff with wcs passives).

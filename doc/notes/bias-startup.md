@@ -30,19 +30,25 @@ final drop is under 25 mV (0.5 mA).
 | ss_cold | 9.8 µs | 4.97 | 4.51 |
 | ff_cold | 6.5 µs | 4.04 | 0.25 |
 
-The figures come from `signoff sim signoff/tiara.toml startup --corner CORNER --samples 0`
-(schematic), each the worst of the three ramps, which is the 100 ns ramp at every corner. The release
-times come from the same receiver deck with SU probed.
+The figures come from `signoff sim signoff/tiara.toml startup --corner CORNER --samples 0` on the
+schematics of commit 88ee381, each the worst of the three ramps, which is the 100 ns ramp at every corner. The release
+times come from the same receiver deck with SU probed. `startup` has simulated the extracted slice
+since commit 7a77b59, and the datasheet's figures and those of the crossings in the note on crossed
+corners supersede this table.
 
 The LNTA current lags at the slow corners because VBN, loaded by four 20 pF gates, settles with about
 0.35 µs. A 50 µs ramp at ff, 1.08 V and 85 °C, where M16 is strongest against the slope current
 (1.4 µA against 2 µA), keeps SU asserted to the end of the ramp and releases it 5.5 µs later.
 
-With the reference held dead (VN tied to VSS and M9 left out, a run at tt made for this check only),
+With the reference held dead (VN tied to VSS and M9 left out in a copy of commit 88ee381, a run at tt
+made for this check only),
 the LNTA drop ended at 0.7 mV, SU stayed high and `startup` printed `lnta_current_error_pct` = 100
 and `cm_error_mv` = 73.
 
 ## GN behind VBN at ss_cold
+
+The three failures below were met on the schematics in working trees between commits 56ec347 and
+88ee381 that were not committed.
 
 With only the PMOS switch M3 across the NMOS gate resistor, `startup` at ss_cold printed an LNTA
 current 15.7 % low 1 µs after the 100 ns ramp. GN started 50 mV under VBN and took 2 µs to catch up,

@@ -3,12 +3,16 @@
 ## Failure
 
 The first `noise` run on the extracted slice took 6 min 52 s at tt, against 72 s on the schematic, and
-each of its `.noise` decks took about 35 s. Two causes were found in the deck of code 9:
+each of its `.noise` decks took about 35 s. Every figure of this note comes from the working tree of
+commit 6813f0a, whose slice still held the first LNTA, unless it names another run. Two causes were
+found in the deck of code 9:
 
-- Magic extracts one MOS per finger, so the slice held 810 transistors in place of 52, and both slices
-  of the receiver use it.
-- The bodies of the rppd resistors are floating nets that carry only capacitance, and signoff ties each
-  to ground through 1e15 ohm. Newton then fails at the first operating point and ngspice falls back to
+- Magic extracts one MOS per finger, so that slice held 810 transistors in place of 52, and both
+  slices of the receiver use it. The slice drawn since commit 54e1f3b, with the larger LNTA and its
+  VBN switch, holds 992 fingers, which merge into 54 devices (`make netlist layout extract` on commit
+  2a73f3b, counted in `build/extracted/magic/slice.spice` and `build/extracted/slice.spice`).
+- The body of each rppd resistor is a floating net that carries only capacitance, 164 of them in
+  today's slice, and signoff ties each to ground through 1e15 ohm. Newton then fails at the first operating point and ngspice falls back to
   dynamic gmin stepping.
 
 | deck `search_9` at tt | time |
@@ -28,4 +32,5 @@ signoff still matches it against the schematic and checks that it holds Magic's 
 `[spice] options` adds `rshunt=1e12`, which loads every node with 1 pA/V.
 
 The merged deck gives 16.0278 nV/√Hz of output noise against 16.0255 nV/√Hz from the finger-by-finger
-deck (0.015 %), and the `noise` bench at tt takes 1 min 54 s.
+deck (0.015 %), and the `noise` bench at tt took 1 min 54 s. These times were not taken again on the
+larger slice of commit 54e1f3b, and the bench times of the last CI run are given in the README.

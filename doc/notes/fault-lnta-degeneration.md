@@ -35,10 +35,10 @@ current alone in the unpatched slice. The IM3 rows therefore use half the differ
 LNTAN currents, which cancels it. With the degeneration shorted, the LNTA compresses at this tone
 level, and its transient Gm falls well below the small-signal value.
 
-The `noise` bench catches the fault at tt. On the patched copy,
+The `noise` bench catches the fault at tt. On the copy of commit d2e6c25 with the patch applied,
 `signoff sim signoff/tiara.toml noise --corner tt --samples 0` finds code 15 and 6.1 dB of RB
 cancellation, which misses both `trim_code` (1 to 14) and `rb_cancel` (at least 12 dB). The same
-command on the unpatched copy finds code 7 and 46.2 dB.
+command on the unpatched copy of that commit finds code 7 and 46.2 dB.
 
 ## Testbench
 

@@ -16,7 +16,7 @@ shorted in the drawing as a designer would short it by a stray wire. The fault's
 `make netlist layout extract`, so the copy is drawn and extracted again before the benches run.
 
 The patched copy was drawn, extracted and run through `loop` at the four corners by
-`signoff run signoff/tiara.toml --only faults` on the working tree after this fix (the run was stopped
+`signoff run signoff/tiara.toml --only faults` on the working tree of commit d060f14, which holds this fix (the run was stopped
 before its clean baseline had finished, so its verdict was not printed). `pm_aux` read 35.7° at ff_cold,
 43.3° at ss_cold, 55.9° at ss_hot and 43.5° at tt, against the 50° of the row, where the unpatched
 slice gave 63.8° to 71.5° in the CI run of 7a77b59. The verdict on the fault comes from CI.

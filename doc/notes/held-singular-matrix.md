@@ -2,7 +2,8 @@
 
 ## Failure
 
-After the constant-gm bias landed, `loop` stopped at ss_hot and ss_cold with "Warning: singular
+After the constant-gm bias landed (schematics in a working tree between commits 1869da8 and 79bc091,
+not committed), `loop` stopped at ss_hot and ss_cold with "Warning: singular
 matrix: check node outqp" in `loop_xaux_p`, at the step from code 7 to code 8. ngspice printed the
 warning in the first Newton step of an operating point, and the dynamic gmin stepping that followed
 converged, but `bench::run` rightly fails a run on that line. `loop` at tt and ff_cold and `noise` at
@@ -19,4 +20,4 @@ rppd alone, whose models give the solver little to pivot on in that first step.
 `signoff/tiara.toml` sets `rshunt=1e12` in its `[spice]` options, which puts 1 TΩ from every node to
 ground in every deck of the receiver. The failing deck then ran with no warning. The shunt carries 1 pA
 per volt, under a millionth of any bias current in the receiver. The same option also lets the
-extracted slice's floating metal converge (`extracted-slice-speed.md`).
+floating rppd bodies of the extracted slice converge (note on simulating the extracted slice).

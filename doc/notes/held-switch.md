@@ -8,6 +8,8 @@ compared the held switch with the switching one. The held quad took 1 mA at DC w
 switching quad, driven by `lo_driver` at 1 GHz, took the same mean current from a baseband node that a
 switch joins to VCM half of the time, and CN held the node at its mean.
 
+Both values were recorded with commit a081d67, on its schematics at tt.
+
 | run (tt, schematic) | RSW |
 |---|---|
 | held switch, DC | 7.54 Ω |

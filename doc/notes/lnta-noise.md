@@ -7,7 +7,8 @@ gave a DSB NF of 7.06 dB at tt (code 8). In the listing of that code the LNTA pa
 83 % of the circuit noise at the combined output: 22 % from the PMOS degeneration resistors, 20 % from
 the NMOS ones, 27 % from the PMOS and 14 % from the NMOS devices. With gm*Rdeg near 2 the degeneration
 adds about 4kT/gm in series with the input, so a larger resistor cannot help. Only more gm per device
-lowers it.
+lowers it. These figures were taken on the schematics of the first-cut LNTA, as it stood from commit
+b5da3b7 to fa26df3, and were recorded with commit a081d67. The exact tree of the run is not recorded.
 
 ## First fix: the 2 mA inverter
 
@@ -30,8 +31,10 @@ at tt.
 
 ### Results of the 2 mA inverter
 
-The block figures come from `benches/blocks/lnta_gm.spice` (fixed 2 mA) and
-`benches/blocks/bias_loop.spice` (current set by `bias`, ideal aux TIAs).
+Every figure of this section was recorded with commit a081d67 and taken on its schematics at the
+corner of each row. All of them were superseded by the 2.8 mA inverter described below. The block
+figures come from `benches/blocks/lnta_gm.spice` (fixed 2 mA) and `benches/blocks/bias_loop.spice`
+(current set by `bias`, ideal aux TIAs).
 
 | corner | Gm at the bias point | LNTA power | VDS / Vdsat NMOS | VSD / Vdsat PMOS |
 |---|---|---|---|---|
@@ -52,7 +55,7 @@ the benches as they were before the switching RSW reference was added to them.
 
 With the switching RSW reference (11.3 ohm at tt against 7.6 ohm held) the `noise` bench gives 5.17 dB
 and 40.7 dB at code 9 at tt. That run needed `lo_driver` in the bench's cell list, which was added in a
-copy of the configuration only. The other corners were not run with the new reference.
+copy of the configuration only, in the working tree of commit a081d67. The other corners were not run with the new reference.
 
 At tt the LNTA pair still makes 74 % of the circuit noise at the combined output (code 7), 40 % from
 the devices and 33 % from the degeneration. Note that the bias current falls to about
@@ -61,10 +64,12 @@ and the highest NF.
 
 ## NF above the limit at ss_hot with the reference at 290 K
 
-Once the noise figure's reference source made its noise at 290 K at every corner, `noise` at ss_hot
-printed 6.26 dB (code 5) against the specification's 6 dB. The (VDD − VGS)/R reference let the LNTA
+Once the noise figure's reference source made its noise at 290 K at every corner (commit 364766f),
+`noise` at ss_hot printed 6.26 dB (code 5) against the specification's 6 dB. The (VDD − VGS)/R reference let the LNTA
 current fall to 1.38 mA there, so Gm was 10.55 mS (the LNTA alone at that current, with 120 Ω and 10 pF at its input),
-while the LNTA pair still made about 70 % of the circuit noise. Two changes fixed it:
+while the LNTA pair still made about 70 % of the circuit noise. These runs were made on the 2 mA
+inverter in working trees between commits 364766f and 88ee381, and their exact trees are not recorded.
+Two changes fixed it:
 
 - `bias` now holds gm·Rdeg of the LNTA devices constant (see `bias-constant-gm.md`), so the current
   rises where the mobility is low instead of falling with the supply.
@@ -84,8 +89,14 @@ while the LNTA pair still made about 70 % of the circuit noise. Two changes fixe
 
 The PMOS keeps L = 0.25 µm, which gives 7 % more PMOS gm than 0.3 µm at the same width with a quarter
 less gate capacitance. A wider inverter (480/720 µm at L = 0.3 µm) gained only 2 % of Gm at the same
-current, against 15 % more input capacitance (the LNTA alone at tt and 2.8 mA). The current is bounded by power: `conv` at tt reads 36.7 mW with the four
-LNTAs at 3.4 mW each.
+current, against 15 % more input capacitance (the LNTA alone at tt and 2.8 mA, a run in a working tree
+before commit 88ee381 that is not recorded further). The current is bounded by power: `conv` at tt reads 36.7 mW with the four
+LNTAs at 3.4 mW each (commit 88ee381, schematics).
+
+The figures of the 2.8 mA inverter below were recorded with commit 88ee381, whose circuits are those of
+commits 1869da8 and 829d0b5, and were taken on the schematics at the corner of each row. The benches
+have simulated the extracted slice since commit 54e1f3b, so the datasheet's noise figures and codes
+supersede the receiver figures of this table.
 
 | corner | LNTA current | Gm | gm·Rdeg N / P | VDS N | VSD P | NF DSB | code |
 |---|---|---|---|---|---|---|---|
@@ -97,5 +108,6 @@ LNTAs at 3.4 mW each.
 Gm comes from `benches/blocks/bias_loop.spice`, the operating point from the held receiver, and NF and
 code from `signoff sim signoff/tiara.toml noise --corner CORNER --samples 0` (schematic, folding
 1 + 1/4.3 applied to the held-phase estimate). The worst NF of the six crossings is 5.06 dB (ff, 1.08 V,
-85 °C). At ss_hot the LNTA pair still makes about 60 % of the circuit noise, more than half of it from the
+85 °C), from `signoff sim crossed/crossed.toml noise` on the same commit. The run of the extracted
+slice on commit 8e6c0d8 gives 5.05 dB there (note on crossed corners). At ss_hot the LNTA pair still makes about 60 % of the circuit noise, more than half of it from the
 degeneration resistors.

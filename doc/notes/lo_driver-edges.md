@@ -3,7 +3,8 @@
 ## Cause
 
 The first cut of each chain had a last stage of 28 µm NMOS and 72 µm PMOS, driven by a third stage
-of only 8 µm and 20 µm. In `benches/blocks/lo_driver_switching.spice` at tt (a 20 ns run), the gate
+of only 8 µm and 20 µm. Every figure of this note was recorded with commit b5da3b7, whose `lo_driver`
+is still the one in use. In `benches/blocks/lo_driver_switching.spice` at tt (a 20 ns run), the gate
 G0 rose in 37 ps (20 to 80 %), right at the 40 ps budget. The edge at the input of the last stage
 fell in 49 ps, so the pre-driver and not the last stage was setting the gate edge.
 

@@ -10,4 +10,6 @@ together with the Tian probe. Both baseband nodes swung by ±0.26 V from the sou
 ## Fix
 
 The loop bench sets the reference source's AC magnitude to zero before the first sweep. The main loop then
-showed 131° of margin at 696 MHz at tt, with the same figure for both halves.
+showed 131° of margin at 696 MHz at tt, with the same figure for both halves (`loop` on the schematics
+of commit a081d67). The op-amp changed in commit 56ec347, which superseded that margin (note on the
+phase dip of `opamp3`).

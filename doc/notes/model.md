@@ -21,6 +21,9 @@ The transistor slice is driven at the level that the receiver's −30 dBm tones 
 (0.9 E / 4 per side and tone), through 100 pF so that each node keeps its own DC. The model's slice runs
 are driven with the voltage that the transistor slice saw at both tones and at the IM3 frequency.
 
+The figures of this note were taken by the `model` bench at tt on the extracted slice, in the working
+tree of commit d2e6c25, which added them. The exact runs are not recorded beyond that.
+
 ## What the model leaves out
 
 The op-amps have one pole. The model's TIA inputs carry no capacitance, so the aux loop's feedback

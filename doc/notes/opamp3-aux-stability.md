@@ -7,6 +7,9 @@ feedforward inverter and a 2 pF Miller capacitor (one unit is 2 µm NMOS and 6 �
 L = 0.35 µm). The main TIA loop was stable at tt, but the auxiliary TIA loop, whose feedback factor is
 near one below 50 MHz, was not.
 
+Every figure of this note was recorded with commit b5da3b7. The decks that made them were not
+committed, so their runs are not recorded beyond that commit and the corners given.
+
 | run (exploration deck in the run folder, code 8) | corner | phase margin |
 |---|---|---|
 | tia_main, Rz = 250 Ω | tt | 64° |
@@ -38,4 +41,5 @@ the Miller capacitor to 0.7 pF, which keeps 36.6 dB of op-amp gain at 30 MHz at 
 Rz is 650 Ω, above 1/gm2 at ss_cold (about 620 Ω for 4 units), and the ff_cold loop keeps 83° with
 it. Those margins came from block decks of the two TIAs, run at tt, ss_cold, ss_hot and ff_cold. The
 decks held hand copies of the cells and were removed; the `loop` bench covers both loops in the
-receiver. The Miller capacitor and the feedforward stage changed later (`opamp3-inband-dip.md`).
+receiver. The Miller capacitor and the feedforward stage changed in commit 56ec347, which superseded the
+margins and the 36.6 dB above (`opamp3-inband-dip.md`).

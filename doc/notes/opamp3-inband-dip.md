@@ -5,7 +5,7 @@
 The main TIA loop met its phase margin at the unity crossing (66° at ss_cold), but its phase fell to
 −164° at 33.5 MHz, where the loop gain was still 16.7 dB. With the in-band margin printed by `loop`
 (least 180° + phase wherever |T| > 1), the ss_cold run of the landed op-amp gave 16.0° against the
-project's own bar of 30°. The dip sits where the Miller-compensated cascade hands the loop over to the
+project's own bar of 30°. That run is the first row of the table below. The dip sits where the Miller-compensated cascade hands the loop over to the
 feedforward inverter. A loss of 16 dB of loop gain, under large signals or from extraction, would have
 put a crossing at that frequency.
 
@@ -13,7 +13,10 @@ put a crossing at that frequency.
 
 Each variant below was run on the loop decks of the `loop` bench at ss_cold (main loop at code 8) and
 ff_cold (code 15), with the aux loop at codes 0 and 15. The figures are the phase margin at the
-crossing, the least in-band margin and the worst aux margin.
+crossing, the least in-band margin and the worst aux margin. None of these runs was committed. Each
+was made on the schematics in a working tree between commits 364766f and 56ec347, which held the
+op-amp of 364766f with the change of its row and the `loop` bench of 56ec347, the first to print the
+in-band margin.
 
 | variant | ss_cold main | ff_cold main | worst aux |
 |---|---|---|---|
@@ -43,7 +46,9 @@ CC is 0.5 pF (18 µm square) and the feedforward inverter is 1.25 times wider (1
 unchanged at 650 Ω. The wider feedforward stage costs about 0.23 mA per op-amp at tt, 2.2 mW for the
 eight. The 1.5 times wider stage was better by 5°, but its 4.3 mW are needed by the LNTA.
 
-`signoff sim signoff/tiara.toml loop --samples 0` (schematic) then gave:
+`signoff sim signoff/tiara.toml loop --samples 0` on the schematics of commit 56ec347 then gave the
+figures below, at the corner of each row. They are superseded by the figures of the extracted slice in
+the datasheet, because the `loop` bench has simulated the drawn slice since commit 6813f0a.
 
 | corner | pm_main | pm_aux | least in-band margin | op-amp gain at 30 MHz |
 |---|---|---|---|---|
@@ -52,4 +57,7 @@ eight. The 1.5 times wider stage was better by 5°, but its 4.3 mW are needed by
 | ss_cold | 89.3° | 66.7° | 39.1° | 45.2 dB |
 | ff_cold | 89.1° | 77.6° | 71.8° | 54.5 dB |
 
-The planted fault (RZ shorted) still fails `pm_aux`, with 46° at code 15 at both ss_cold and ff_cold.
+The planted fault (RZ shorted) still fails `pm_aux`, with 46° at code 15 at both ss_cold and ff_cold
+(`loop` on the schematics of commit 56ec347 with the fault's patch applied). Since commit d060f14 the
+fault shorts RZ in the layout as well, and its figures on the extracted slice are given in the note on
+the planted RHP-zero fault.

@@ -23,15 +23,18 @@ moved so that the nulls of every corner and crossing lie between codes 4 and 11:
 | ff, wcs passives, 1.32 V, −40 °C | 4.52 | 5 | 40.5 dB |
 
 The codes found and the cancellation come from `signoff sim signoff/tiara.toml noise` and
-`signoff sim crossed/crossed.toml noise` at each corner (schematic). The null code is read from one `.ac` run of
+`signoff sim crossed/crossed.toml noise` at each corner, on the schematics of commit 88ee381 (the
+array of commit 829d0b5). The null code is read from one `.ac` run of
 the held receiver with a test source in series with RB of the I slice: the ratio of its main and aux outputs scales RF2 at the run's code to the RF2 of the
 null, which is then placed in the table of RF2 against code. It agrees with a fit to the RB residuals
-of the `noise` search within 0.05 code.
+of the `noise` search within 0.05 code. The codes and cancellation of the extracted slice, in the
+datasheet and in the note on crossed corners (commit 8e6c0d8), supersede this table.
 
 ## Null past code 13 at ff_cold
 
-With the array only scaled to the new Gm (R0 22.6 µm long, branches 55.1 µm), `noise` at ff_cold found
-code 13, with residuals of 1.07e-10, 5.5e-11 and 1.44e-10 V/√Hz at codes 12, 13 and 14, and the null of
+The runs of this section were made on the schematics in a working tree between commits 1869da8 and
+829d0b5 that was not committed. With the array only scaled to the new Gm (R0 22.6 µm long, branches
+55.1 µm), `noise` at ff_cold found code 13, with residuals of 1.07e-10, 5.5e-11 and 1.44e-10 V/√Hz at codes 12, 13 and 14, and the null of
 the crossing ss with bcs passives lay at 13.4. The same runs at tt and ff_cold, at code 9, split the
 change as follows:
 

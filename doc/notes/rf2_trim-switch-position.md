@@ -15,7 +15,8 @@ share of its branch.
 | MS0 to MS3 | lv NMOS 17, 34, 68, 136/0.5 µm | Ron 2.4 % of its branch at ss_cold |
 | CF2 (in `tia_aux`) | MIM 16.7 µm square | 0.42 pF |
 
-RF2 runs from 650 Ω (code 0) to 403 Ω (code 15) at tt, with 490 Ω at code 8. At code 15 and ss_cold,
+The table above and the figures below come from the schematics of commit 88ee381 (the array of
+commit 829d0b5). RF2 runs from 650 Ω (code 0) to 403 Ω (code 15) at tt, with 490 Ω at code 8. At code 15 and ss_cold,
 the MSB switch costs 0.19 of an LSB step and the LSB switch 0.02 (`benches/blocks/rf2_trim_codes.spice`,
 which prints `switch0_lsb` to `switch3_lsb`), so each stays under a quarter of a step.
 
@@ -32,7 +33,10 @@ the feedback network.
 | op-amp input end | 74.9 deg | 70.8 deg |
 | output end | 55.6 deg | 59.6 deg |
 
-These margins came from a block deck of tia_aux (LNTA output stood in by 1.5 kohm and 0.9 pF), with
+These margins were recorded with commit a081d67, for the array scaled to the 2 mA LNTA and the op-amp
+of that commit. The array was rescaled in commit 829d0b5 and the op-amp changed in commit 56ec347, so
+they are superseded, and the `loop` bench gives the aux margins of today's design. They came from a
+block deck of tia_aux (LNTA output stood in by 1.5 kohm and 0.9 pF), with
 the output-end variant made by editing a copy of the netlist. That deck held a hand copy of the cell
 and was removed; the `loop` bench now breaks the aux loops inside the receiver's own netlist. The worst code is 15 in
 both positions. The IIP3 gain of the new position was not simulated here.
