@@ -12,6 +12,7 @@ source [file join $bench::root meas loop.tcl]
 source [file join $bench::root meas noise.tcl]
 source [file join $bench::root meas rf.tcl]
 source [file join $bench::root meas fit.tcl]
+source [file join $bench::root meas trim.tcl]
 
 proc bench::env {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {

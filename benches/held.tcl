@@ -8,6 +8,9 @@ namespace eval held {
     variable if_freq 10e6
     variable fold [expr {1.0 + 1.0 / 4.3}]
     variable edge 30e-12
+    # differential drive of the switching resistance run, and the floating noise reference
+    variable drive 0.2e-3
+    variable reference_ohm 200.0
     variable outputs {outip outin outqp outqn xrx.mainip xrx.mainin xrx.mainqp xrx.mainqn xrx.auxip xrx.auxin xrx.auxqp xrx.auxqn}
 }
 
@@ -35,7 +38,7 @@ proc held::deck {title code rsw body {core rx_core} {extra {}}} {
         "rg3 g3h g3 1k noisy=0" \
         "* floating 4RS reference at 290 K with one extra RSW per side" \
         "rswp rfp sp $rsw" \
-        [meas::reference_resistor rsrc sp sq 200 [bench::env SIGNOFF_TEMP]] \
+        [meas::reference_resistor rsrc sp sq $held::reference_ohm [bench::env SIGNOFF_TEMP]] \
         "vin sq sr dc 0 ac 1" \
         "rswn sr rfn $rsw" \
         "* output loads" \
@@ -91,6 +94,7 @@ proc held::names {} {
         foreach side {xmain_p xmain_n} {
             lappend resistors "$side.$rb"
         }
+        set rb_ends [list $input $node]
     } else {
         foreach {side port} [list xmain_p [lindex [bench::ports_of $text slice] 0] xmain_n [lindex [bench::ports_of $text slice] 1]] {
             set found 0
@@ -105,20 +109,75 @@ proc held::names {} {
             if {$found == 0} {
                 error "held: the extracted slice has no rppd from $port to ${side}_$node"
             }
+            lappend rb_ends $port ${side}_$node
         }
     }
-    set names [list $switches $resistors]
+    set names [list $switches $resistors $rb_ends]
     return $names
 }
 
-# Return {rsw vg vcm offset} from an operating point of the held receiver, where offset is the
-# largest distance of a TIA or combined output from the VCM of bias
+# Return {extra core} for a receiver core whose I slice carries a pilot current across RB of each half,
+# the Norton form of RB's noise, driven by the source specification given (both halves in antiphase)
+#   core is rx_core_pilot, and the extra netlist also defines rx_pilot around it.
+proc held::pilot {specification} {
+    lassign [names] switches resistors ends
+    set text [bench::read_file [bench::env SIGNOFF_NETLIST]]
+    set extra {}
+    if {[bench::defines $text tia_main]} {
+        # schematic view: the inner end of RB lies inside tia_main
+        lassign $ends bb inner
+        lappend extra \
+            [bench::derive $text tia_main tia_main_pilot_p {} [list "ipilot $bb $inner $specification"]] \
+            [bench::derive $text tia_main tia_main_pilot_n {} [list "ipilot $inner $bb $specification"]] \
+            [bench::derive $text slice slice_pilot {{xmain_p tia_main_pilot_p "" ""} {xmain_n tia_main_pilot_n "" ""}}]
+    } else {
+        lassign $ends bbp innerp bbn innern
+        lappend extra [bench::derive $text slice slice_pilot {} [list \
+            "ipilot_p $bbp $innerp $specification" \
+            "ipilot_n $innern $bbn $specification"]]
+    }
+    set top [bench::read_file [file join $bench::root spice rx.spice]]
+    lappend extra \
+        [bench::derive $top rx_core rx_core_pilot {{xslice_i slice_pilot "" ""}}] \
+        [bench::derive $top rx rx_pilot {{xcore rx_core_pilot "" ""}}]
+    return [list [join $extra \n] rx_core_pilot]
+}
+
+# Return the control lines that run the held receiver's pilot at one frequency over every code
+proc held::pilot_sweep_body {freq} {
+    set body [list "alter vin acmag=0"]
+    for {set code 0} {$code < 16} {incr code} {
+        lappend body [bench::code_alters $code] "ac lin 1 $freq $freq"
+        foreach key {main aux} {
+            lappend body \
+                "let ${key}_re$code = real(v(xrx.${key}ip) - v(xrx.${key}in))" \
+                "let ${key}_im$code = imag(v(xrx.${key}ip) - v(xrx.${key}in))" \
+                "print ${key}_re$code" "print ${key}_im$code"
+        }
+    }
+    return [join $body \n]
+}
+
+# Return a dict of code and {main aux}, the complex differential main and aux outputs of the I slice,
+# from the log of the pilot sweep
+proc held::pilot_read {log} {
+    set sweep {}
+    for {set code 0} {$code < 16} {incr code} {
+        foreach key {main aux} {
+            dict set sweep $code $key [list [bench::logged $log ${key}_re$code] [bench::logged $log ${key}_im$code]]
+        }
+    }
+    return $sweep
+}
+
+# Return {rsw vg vcm offset vth} from an operating point of the held receiver, where offset is the
+# largest distance of a TIA or combined output from the VCM of bias, and vth the held switches' threshold
 proc held::operating_point {} {
     variable outputs
     lassign [names] switches
     set prints {}
     foreach switch $switches {
-        lappend prints "print @$switch\[gds\]"
+        lappend prints "print @$switch\[gds\]" "print @$switch\[vth\]"
     }
     foreach node [concat $outputs xrx.xbias.vcm] {
         lappend prints "print v($node)"
@@ -133,8 +192,10 @@ proc held::operating_point {} {
     }
 
     set resistance {}
+    set threshold {}
     foreach switch $switches {
         lappend resistance [expr {1.0 / [bench::logged $log "@$switch\[gds\]"]}]
+        lappend threshold [bench::logged $log "@$switch\[vth\]"]
     }
     set vcm [expr {([bench::logged $log v(outip)] + [bench::logged $log v(outin)]) / 2.0}]
     set reference [bench::logged $log v(xrx.xbias.vcm)]
@@ -144,7 +205,7 @@ proc held::operating_point {} {
     }
     lassign [meas::worst_max $offsets] offset where
     bench::progress "outputs against VCM [format %.3f $reference] V: largest [format %.1f $offset] mV at $where"
-    return [list [meas::mean $resistance] [bench::logged $log v(vg)] $vcm $offset]
+    return [list [meas::mean $resistance] [bench::logged $log v(vg)] $vcm $offset [meas::mean $threshold]]
 }
 
 # Return the deck lines of the four 25 % LO phases from 50 ohm sources, LOk in the k-th quarter, with
@@ -166,36 +227,74 @@ proc held::lo_lines {period prefix vg} {
     return $lines
 }
 
-# Return the switch resistance of a switching quad at 1 GHz, from the mean drop that a DC load
-# current leaves on a baseband node joined to VCM half of the time
-proc held::switching_rsw {vg vcm} {
-    set vdd $bench::vdd
-    set lines [list "switching mixer switch resistance" [bench::preamble]]
+# Return the deck of a switching quad at 1 GHz with its floating 100 ohm source and a differential DC
+# current into its I baseband nodes, printing the mean differential voltage and current at the mixer
+#   Each baseband node ends in a copy of RB at VCM, as the main TIA's virtual ground holds it in the
+#   receiver: the quads share the RF nodes, so one side's resistance depends on how every node ends.
+proc held::switching_deck {vg vcm current} {
+    set lines [list "switching mixer baseband side at [format %g $current] A" [bench::preamble]]
     lappend lines \
-        "xmix rfp rfn g0 g1 g2 g3 bbip bbin bbqp bbqn 0 mixer" \
+        "xmix rfp rfn g0 g1 g2 g3 bbip_m bbin_m bbqp bbqn 0 mixer" \
         "xlo lo0 lo1 lo2 lo3 g0 g1 g2 g3 vgate vdd 0 lo_driver" \
-        "vdd vdd 0 dc $vdd" \
+        "vdd vdd 0 dc $bench::vdd" \
         "vgate vgate 0 dc $vg" \
-        "vcm rfp 0 dc $vcm" \
-        "vshort rfp rfn dc 0" \
-        "ibb bbip 0 dc 1m" \
+        "rsrc rfp rfn 100" \
+        "vsensep bbip bbip_m dc 0" \
+        "vsensen bbin bbin_m dc 0" \
+        "vcm cm 0 dc $vcm" \
+        "ibp 0 bbip dc $current" \
+        "ibn bbin 0 dc $current" \
         {*}[lo_lines 1e-9 g $vg]
+    foreach node {bbip bbin bbqp bbqn} {
+        lappend lines "xrb$node $node cm 0 [rb_model]"
+    }
     lappend lines \
         ".options method=gear reltol=1e-4" ".control" "set num_threads=1" \
-        "tran 5p 100n 60n 20p" "linearize v(bbip)" \
-        "let rsw_switching = ($vcm - mean(v(bbip))) / 2m" "print rsw_switching" ".endc" ".end"
-    set log [bench::run switching_rsw [join $lines \n]]
-    return [bench::logged $log rsw_switching]
+        "tran 5p 40n 20n 20p" "linearize v(bbip_m) v(bbin_m) i(vsensep) i(vsensen)" \
+        "let vdiff = mean(v(bbip_m) - v(bbin_m))" "let idiff = mean(i(vsensep) - i(vsensen)) / 2" \
+        "print vdiff" "print idiff" ".endc" ".end"
+    return [join $lines \n]
 }
 
-# Return {extra rsw_held rsw_switching vg vcm offset}: the series resistance per side that makes
-# the held receiver's source resistance 2(RS + RSW) with the switching RSW
+# Return the model and parameters of RB's instance in tia_main, from the slice's schematic
+proc held::rb_model {} {
+    set schematic [bench::read_file [file join $bench::root build netlist slice.spice]]
+    set input [lindex [bench::ports_of $schematic tia_main] 0]
+    foreach line [bench::subckt_lines $schematic tia_main] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string equal -nocase [lindex $words 4] rppd] && [lsearch -exact -nocase [lrange $words 1 2] $input] >= 0} {
+            return [join [lrange $words 4 end]]
+        }
+    }
+    error "held: tia_main has no rppd on its input $input"
+}
+
+# Return the resistance that each baseband side of the switching quad presents, with its 100 ohm
+# source, as the slope between two differential drive levels
+#   One drive level alone would read the switches' charge-injection offset as resistance.
+proc held::switching_side {vg vcm} {
+    variable drive
+    set decks [dict create \
+        switching_up [switching_deck $vg $vcm $drive] \
+        switching_down [switching_deck $vg $vcm [expr {-$drive}]]]
+    lassign [bench::run_together $decks] up down
+    set differential [meas::slope_resistance [bench::logged $up idiff] [bench::logged $up vdiff] [bench::logged $down idiff] [bench::logged $down vdiff]]
+    return [expr {$differential / 2.0}]
+}
+
+# Return {extra rsw_held rsw_switching vg vcm offset vth}: the series resistance per side that gives
+# each baseband side of the held receiver the resistance of the switching quad
 proc held::reference {} {
-    lassign [operating_point] rsw_held vg vcm offset
-    set rsw_switching [switching_rsw $vg $vcm]
-    set extra [expr {2.0 * $rsw_switching - $rsw_held}]
-    bench::progress "held switch [format %.2f $rsw_held] ohm, switching [format %.2f $rsw_switching] ohm, [format %.2f $extra] ohm added per side"
-    return [list $extra $rsw_held $rsw_switching $vg $vcm $offset]
+    variable reference_ohm
+    lassign [operating_point] rsw_held vg vcm offset vth
+    set side [switching_side $vg $vcm]
+    set extra [expr {$side - $reference_ohm / 2.0 - $rsw_held}]
+    set rsw_switching [expr {$side / 2.0 - $reference_ohm / 4.0}]
+    if {$extra < 0} {
+        error "held: the switching side of [format %.2f $side] ohm lies below the held one"
+    }
+    bench::progress "switching side [format %.2f $side] ohm, held switch [format %.2f $rsw_held] ohm, [format %.2f $extra] ohm added per side"
+    return [list $extra $rsw_held $rsw_switching $vg $vcm $offset $vth]
 }
 
 # Return the noise densities at an output of the held receiver for one code

@@ -53,6 +53,7 @@ bench::figure rb_cancel_db $cancel
 bench::figure noise_folding $held::fold
 bench::figure rsw_held_ohm $rsw_held
 bench::figure rsw_switching_ohm $rsw_switching
+bench::figure switching_side_ohm [expr {$held::reference_ohm / 2.0 + $rsw_held + $rsw}]
 bench::figure vg_v $vg
 bench::figure out_vcm_offset_mv $offset
 for {set step 0} {$step < 16} {incr step} {

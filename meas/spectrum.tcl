@@ -145,6 +145,30 @@ proc meas::window_mean {times values t0 t1} {
     return [mean $picked]
 }
 
+# Return the mean of the samples in [t0, t1) that lie above the middle of their range: the on-level
+# of a pulse train sampled on a uniform grid
+proc meas::high_level {times values t0 t1} {
+    set picked {}
+    foreach t $times v $values {
+        if {$t >= $t0 && $t < $t1} {
+            if {![finite $v]} {
+                error "meas: garbled sample '$v' at $t s"
+            }
+            lappend picked $v
+        }
+    }
+    if {[llength $picked] < 8} {
+        error "meas: only [llength $picked] samples between $t0 and $t1 s"
+    }
+    set low [tcl::mathfunc::min {*}$picked]
+    set high [tcl::mathfunc::max {*}$picked]
+    if {$high - $low <= 1e-6 * max(1.0, abs($high))} {
+        error "meas: no pulses between $t0 and $t1 s (the signal stays at $low)"
+    }
+    set middle [expr {($low + $high) / 2.0}]
+    return [mean [lmap v $picked {expr {$v > $middle ? $v : [continue]}}]]
+}
+
 # Complex helpers on {re im} pairs
 proc meas::cdiv {a b} {
     lassign $a ar ai
