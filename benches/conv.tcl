@@ -14,7 +14,7 @@ bench::setup
 bench::progress "conversion bench at $bench::corner"
 
 # Find the code as the start-up trim would
-lassign [held::reference] rsw rsw_held rsw_switching vg vcm
+lassign [held::reference] rsw rsw_held rsw_switching vg vcm offset vth
 lassign [held::search $rsw] code
 
 # Return the input IP3 of the two-tone run from the I output, and the phase of its IM3 against the tones
@@ -49,9 +49,36 @@ if {$mode eq "2g"} {
     bench::figure gain_2g_db [dict get $fast gain_db]
     bench::figure gain_delta_db [expr {abs([dict get $fast gain_db] - [dict get $figures gain_db])}]
 } else {
-    set figures [conv_figures 1e9 [conv_waves 1e9 $code $vg [list $if_freq]]]
+    # the receiver with the pilot, and the held receiver's pilot at every code, at once
+    bench::progress "transient at 1 GHz LO, code $code, tone at $if_freq Hz, pilot at $pilot_freq Hz; held pilot sweep"
+    lassign [held::pilot "dc 0 ac 1"] extra core
+    bench::run_together [dict create \
+        conv [conv_deck conv 1e9 $code $vg [list $if_freq] 1] \
+        pilot_sweep [held::deck "held receiver with the pilot across RB" 0 $rsw [held::pilot_sweep_body $pilot_freq] $core $extra]]
+    set waves [conv_read conv]
+    set figures [conv_figures 1e9 $waves]
     bench::figure code $code %d
     dict for {name value} $figures {
         bench::figure $name $value
     }
+    bench::figure switch_overdrive_v [conv_overdrive $waves $vth]
+
+    # the switching null from the pilot at the code found, scaled over the codes by the held aux outputs
+    set sweep [held::pilot_read [file join $bench::dir pilot_sweep.log]]
+    lassign [conv_pilot $waves] main aux
+    set reference [dict get $sweep $code aux]
+    set mains {}
+    set auxes {}
+    set switching_auxes {}
+    dict for {step outputs} $sweep {
+        lappend mains [dict get $outputs main]
+        lappend auxes [dict get $outputs aux]
+        lappend switching_auxes [meas::cmul $aux [meas::cdiv [dict get $outputs aux] $reference]]
+    }
+    set held_null [meas::null_code $mains $auxes]
+    set switching_null [meas::null_code [lrepeat 16 $main] $switching_auxes]
+    bench::progress "pilot at code $code: main [format %.4g [meas::mag $main]] V, aux [format %.4g [meas::mag $aux]] V, aux/main phase [format %.2f [expr {[meas::phase_deg $aux] - [meas::phase_deg $main]}]] deg"
+    bench::figure held_null $held_null
+    bench::figure switching_null $switching_null
+    bench::figure code_error [expr {abs($held_null - $switching_null)}]
 }
