@@ -60,9 +60,7 @@ RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 .PHONY: typical
 all: typical
 typical: netlist layout extract model
-	@for bench in conv noise loop startup model; do \
-		signoff sim signoff/tiara.toml $$bench --corner tt --samples 0 || exit 1; \
-	done
+	$(TCLSH) benches/typical.tcl conv noise loop startup model
 
 # Measurement tests, then every sign-off configuration
 test: netlist layout extract model

@@ -15,15 +15,15 @@ proc probe {instance index node} {
     return [list [list $instance "" $index tian_amp] $lines]
 }
 
-# Return the control lines that inject at a probe, for one code
-proc inject {path code input} {
+# Return the control lines that inject at a probe, for one code, writing files named after the loop
+proc inject {loop path code input} {
     set lines [list [bench::code_alters $code]]
     foreach {kind voltage current} {tv 1 0 ti 0 1} {
         lappend lines \
             "alter @v.$path.vtian\[acmag\]=$voltage" \
             "alter @i.$path.itian\[acmag\]=$current" \
             $::sweep \
-            "wrdata ${kind}_$code.txt v($path.tian_amp) i(v.$path.vtian) v($input)"
+            "wrdata ${kind}_${loop}_$code.txt v($path.tian_amp) i(v.$path.vtian) v($input)"
     }
     return [join $lines \n]
 }
@@ -67,9 +67,9 @@ proc break_tia {netlist schematic tia model} {
 }
 
 # Return {pm_deg f_unity gain_30m inband_deg f_inband} from the two injection runs of one code
-proc margin {code} {
-    set tv [meas::read_columns [file join $bench::dir tv_$code.txt] 9]
-    set ti [meas::read_columns [file join $bench::dir ti_$code.txt] 9]
+proc margin {loop code} {
+    set tv [meas::read_columns [file join $bench::dir tv_${loop}_$code.txt] 9]
+    set ti [meas::read_columns [file join $bench::dir ti_${loop}_$code.txt] 9]
     set freqs [lindex $tv 0]
     set gains {}
     set amplifier {}
@@ -92,37 +92,42 @@ proc margin {code} {
 lassign [held::reference] rsw rsw_held rsw_switching vg vcm
 lassign [held::search $rsw] trimmed
 
-# Break each TIA of the I slice at its op-amp output
+# Break each TIA of the I slice at its op-amp output, and the common-mode loop at the VBP output of
+# bias; the five decks run at once
 set schematic [bench::read_file [file join $bench::root build netlist slice.spice]]
-set results {}
-foreach {tia model codes} [list \
-        xmain_p tia_main [list $trimmed] \
-        xmain_n tia_main [list $trimmed] \
-        xaux_p tia_aux {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} \
-        xaux_n tia_aux {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}] {
+set loops [list \
+    xmain_p tia_main [list $trimmed] \
+    xmain_n tia_main [list $trimmed] \
+    xaux_p tia_aux {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} \
+    xaux_n tia_aux {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}]
+set decks {}
+foreach {tia model codes} $loops {
     lassign [break_tia $netlist $schematic $tia $model] extra path input_path
     # silence the reference source, which the noise runs excite
-    set body [join [concat [list "alter vin acmag=0"] [lmap code $codes {inject $path $code $input_path}]] \n]
+    set body [join [concat [list "alter vin acmag=0"] [lmap code $codes {inject $tia $path $code $input_path}]] \n]
     bench::progress "breaking $tia at its op-amp output, [llength $codes] code(s)"
-    bench::run loop_$tia [held::deck "loop gain of $tia" $trimmed $rsw $body rx_core_tian [join $extra \n]]
-    foreach code $codes {
-        lassign [margin $code] pm f_unity gain inband f_inband
-        bench::progress "$tia code $code: margin [format %.1f $pm] deg at [format %.3g $f_unity] Hz, least in band [format %.1f $inband] deg at [format %.3g $f_inband] Hz, op-amp [format %.1f $gain] dB at 30 MHz"
-        dict set results $tia/$code [list $pm $f_unity $gain $inband]
-    }
+    dict set decks loop_$tia [held::deck "loop gain of $tia" $trimmed $rsw $body rx_core_tian [join $extra \n]]
 }
-
-# Break the common-mode loop at the VBP output of bias
 set core [bench::read_file [file join $bench::root spice rx.spice]]
 set bias_ports [bench::ports_of $netlist bias]
 set vbp_index [lsearch -exact $bias_ports VBP]
 lassign [probe xbias $vbp_index VBP] edit lines
 set extra [bench::derive $core rx_core rx_core_tian [list $edit] $lines]
-set input_path xrx.auxip
-set body [join [list "alter vin acmag=0" [inject xrx $trimmed $input_path]] \n]
+set body [join [list "alter vin acmag=0" [inject cm xrx $trimmed xrx.auxip]] \n]
 bench::progress "breaking the common-mode loop at the VBP output of bias"
-bench::run loop_cm [held::deck "common-mode loop gain" $trimmed $rsw $body rx_core_tian $extra]
-lassign [margin $trimmed] pm_cm f_cm
+dict set decks loop_cm [held::deck "common-mode loop gain" $trimmed $rsw $body rx_core_tian $extra]
+bench::run_together $decks
+
+# Read the margins of every loop and code
+set results {}
+foreach {tia model codes} $loops {
+    foreach code $codes {
+        lassign [margin $tia $code] pm f_unity gain inband f_inband
+        bench::progress "$tia code $code: margin [format %.1f $pm] deg at [format %.3g $f_unity] Hz, least in band [format %.1f $inband] deg at [format %.3g $f_inband] Hz, op-amp [format %.1f $gain] dB at 30 MHz"
+        dict set results $tia/$code [list $pm $f_unity $gain $inband]
+    }
+}
+lassign [margin cm $trimmed] pm_cm f_cm
 bench::progress "common-mode loop: margin [format %.1f $pm_cm] deg at [format %.3g $f_cm] Hz"
 
 # Pick the worst of each kind

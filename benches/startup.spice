@@ -1,5 +1,5 @@
 rx start-up from a supply ramp with the LO static
-* benches/startup.tcl fills in the corner, the cells and rx, and the LNTA source nodes of the slice's view
+* benches/startup.tcl fills in the corner, the cells and rx, the ramps, and the LNTA source nodes of the slice's view
 @PREAMBLE@
 .param tramp=100n
 
@@ -29,15 +29,16 @@ cloadin outin 0 0.5p
 cloadqp outqp 0 0.5p
 cloadqn outqn 0 0.5p
 
-.options method=gear reltol=1e-4
+* reltol 1e-3 moves the errors by a few hundredths of their unit against 1e-4, at half the CPU time
+.options method=gear reltol=1e-3
 .control
 set num_threads=1
 set worst = 0
 set worst_lnta = 0
 set valid = 1
 
-* ramps of 100 ns, 5 us and 50 us, each read from 1 us after its end
-foreach ramp 100n 5u 50u
+* each ramp read from 1 us after its end
+foreach ramp @RAMPS@
   alterparam tramp=$ramp
   reset
   let tend = $ramp + 20u

@@ -13,9 +13,21 @@ foreach {key slice lnta} {@LNTA_SOURCE_I@ xslice_i xlnta_p @LNTA_SOURCE_Q@ xslic
     lappend nodes $key "xrx.xcore.$slice.$lnta${joint}sn"
 }
 
-# Fill in the deck and run it
+# Run the ramps of 100 ns, 5 us and 50 us at once, one deck each
 set template [bench::read_file [file join $bench::root benches startup.spice]]
-set deck [string map [list @PREAMBLE@ [bench::preamble] {*}$nodes] $template]
-set log [bench::run startup $deck]
-bench::figure cm_error_mv [bench::logged $log cm_error_mv]
-bench::figure lnta_current_error_pct [bench::logged $log lnta_current_error_pct]
+set decks {}
+foreach ramp {100n 5u 50u} {
+    dict set decks startup_$ramp [string map [list @PREAMBLE@ [bench::preamble] @RAMPS@ $ramp {*}$nodes] $template]
+}
+set logs [bench::run_together $decks]
+
+# Take the worst ramp
+foreach name {cm_error_mv lnta_current_error_pct} {
+    set values {}
+    foreach ramp [dict keys $decks] log $logs {
+        dict set values $ramp [bench::logged $log $name]
+    }
+    lassign [meas::worst_max $values] worst where
+    bench::progress "$name worst after $where"
+    bench::figure $name $worst
+}
