@@ -11,6 +11,7 @@ source [file join $bench::root meas spectrum.tcl]
 source [file join $bench::root meas loop.tcl]
 source [file join $bench::root meas noise.tcl]
 source [file join $bench::root meas rf.tcl]
+source [file join $bench::root meas stress.tcl]
 
 proc bench::env {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
