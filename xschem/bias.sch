@@ -28,14 +28,22 @@ C {lab_pin.sym} -420 -200 0 0 {name=l6 lab=VCM}
 C {lab_pin.sym} -380 -170 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} -380 -200 0 0 {name=l8 lab=VSS}
 T {opamp3 MN1 at 1/10} -350 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -400 0 0 0 {name=R1 w=0.5u l=195u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -400 0 0 0 {name=R1 w=0.5u l=348.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -400 -30 0 0 {name=l9 lab=VDD}
 C {lab_pin.sym} -400 30 0 0 {name=l10 lab=VG}
-T {100 kohm, VG halfway between VCM and VDD} -370 -20 0 0 0.2 0.2 {}
+T {179 kohm; with R2 and R16 sets VG = VCM/2 + 0.28 VDD from 50 kohm, the low level of the LO gates, which keeps the switches on-level of the former mean bias} -370 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -400 100 0 0 {name=R2 w=0.5u l=195u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -400 70 0 0 {name=l11 lab=VG}
 C {lab_pin.sym} -400 130 0 0 {name=l12 lab=VCM}
-T {100 kohm, sources the 3 uA that R11 takes from VCM} -370 80 0 0 0.2 0.2 {}
+T {100 kohm} -370 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -400 200 0 0 {name=R16 w=0.5u l=443.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -400 170 0 0 {name=l163 lab=VG}
+C {lab_pin.sym} -400 230 0 0 {name=l164 lab=VSS}
+T {227 kohm} -370 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -250 0 0 0 {name=R17 w=0.5u l=483u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -250 -30 0 0 {name=l165 lab=VDD}
+C {lab_pin.sym} -250 30 0 0 {name=l166 lab=VCM}
+T {248 kohm, with R2 sources the 3 uA that R11 takes from VCM} -220 -20 0 0 0.2 0.2 {}
 T {constant-gm reference, gm of M3 near 1/R3} 0 -1020 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -700 0 0 {name=M3 l=2u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -730 0 0 {name=l13 lab=VN}

@@ -63,7 +63,7 @@ T {31 ps gate edges at tt, larger gains little} 710 -140 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1050 0 0 0 {name=C1 model=cap_cmim w=45e-6 l=45e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1050 -30 0 0 {name=l33 lab=G0}
 C {lab_pin.sym} 1050 30 0 0 {name=l34 lab=drive0}
-C {sg13g2_pr/rppd.sym} 1250 0 0 0 {name=R1 w=0.5e-6 l=13e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1250 0 0 0 {name=R1 w=0.5e-6 l=195e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1250 -30 0 0 {name=l35 lab=VG}
 C {lab_pin.sym} 1250 30 0 0 {name=l36 lab=G0}
 C {sg13g2_pr/cap_cpara.sym} 1400 0 0 0 {name=C5 model=cparasitic C=50f spiceprefix=X}
@@ -74,9 +74,9 @@ C {lab_pin.sym} 900 70 0 0 {name=l39 lab=drive0}
 C {lab_pin.sym} 900 130 0 0 {name=l40 lab=VSS}
 T {C1: 3 pF against the gate and wire load gives k near 0.9} 1010 -160 0 0 0 0.2 0.2 {}
 T {C1 bottom plate (c1) faces the driver to keep its parasitic off the gate} 1010 -140 0 0 0 0.2 0.2 {}
-T {R1: 6.8 kohm, gate DC time constant near 23 ns} 1010 -120 0 0 0 0.2 0.2 {}
+T {R1: 100 kohm, rests the gate at VG while the LO is idle} 1010 -120 0 0 0 0.2 0.2 {}
 T {C5: gate wire estimate 50 fF, C9: bottom plate and wire estimate 20 fF} 1010 -100 0 0 0 0.2 0.2 {}
-T {phases 1 to 3 repeat phase 0} 1010 -80 0 0 0 0.2 0.2 {}
+T {phases 1 to 3 repeat phase 0, each restored by the opposite phase} 1010 -80 0 0 0 0.2 0.2 {}
 T {phase 1} -100 340 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 440 0 0 {name=M9 l=0.13u w=3.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 410 0 0 {name=l41 lab=VDD}
@@ -121,7 +121,7 @@ C {lab_pin.sym} 770 560 0 0 {name=l72 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1050 500 0 0 {name=C2 model=cap_cmim w=45e-6 l=45e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1050 470 0 0 {name=l73 lab=G1}
 C {lab_pin.sym} 1050 530 0 0 {name=l74 lab=drive1}
-C {sg13g2_pr/rppd.sym} 1250 500 0 0 {name=R2 w=0.5e-6 l=13e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1250 500 0 0 {name=R2 w=0.5e-6 l=195e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1250 470 0 0 {name=l75 lab=VG}
 C {lab_pin.sym} 1250 530 0 0 {name=l76 lab=G1}
 C {sg13g2_pr/cap_cpara.sym} 1400 500 0 0 {name=C6 model=cparasitic C=50f spiceprefix=X}
@@ -174,7 +174,7 @@ C {lab_pin.sym} 770 1060 0 0 {name=l112 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1050 1000 0 0 {name=C3 model=cap_cmim w=45e-6 l=45e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1050 970 0 0 {name=l113 lab=G2}
 C {lab_pin.sym} 1050 1030 0 0 {name=l114 lab=drive2}
-C {sg13g2_pr/rppd.sym} 1250 1000 0 0 {name=R3 w=0.5e-6 l=13e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1250 1000 0 0 {name=R3 w=0.5e-6 l=195e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1250 970 0 0 {name=l115 lab=VG}
 C {lab_pin.sym} 1250 1030 0 0 {name=l116 lab=G2}
 C {sg13g2_pr/cap_cpara.sym} 1400 1000 0 0 {name=C7 model=cparasitic C=50f spiceprefix=X}
@@ -227,7 +227,7 @@ C {lab_pin.sym} 770 1560 0 0 {name=l152 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1050 1500 0 0 {name=C4 model=cap_cmim w=45e-6 l=45e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1050 1470 0 0 {name=l153 lab=G3}
 C {lab_pin.sym} 1050 1530 0 0 {name=l154 lab=drive3}
-C {sg13g2_pr/rppd.sym} 1250 1500 0 0 {name=R4 w=0.5e-6 l=13e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1250 1500 0 0 {name=R4 w=0.5e-6 l=195e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1250 1470 0 0 {name=l155 lab=VG}
 C {lab_pin.sym} 1250 1530 0 0 {name=l156 lab=G3}
 C {sg13g2_pr/cap_cpara.sym} 1400 1500 0 0 {name=C8 model=cparasitic C=50f spiceprefix=X}
@@ -236,3 +236,29 @@ C {lab_pin.sym} 1400 1530 0 0 {name=l158 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 900 1600 0 0 {name=C12 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 900 1570 0 0 {name=l159 lab=drive3}
 C {lab_pin.sym} 900 1630 0 0 {name=l160 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1550 0 0 0 {name=M33 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1570 -30 0 0 {name=l161 lab=G0}
+C {lab_pin.sym} 1530 0 0 0 {name=l162 lab=G2}
+C {lab_pin.sym} 1570 30 0 0 {name=l163 lab=VG}
+C {lab_pin.sym} 1570 0 0 0 {name=l164 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1550 500 0 0 {name=M34 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1570 470 0 0 {name=l165 lab=G1}
+C {lab_pin.sym} 1530 500 0 0 {name=l166 lab=G3}
+C {lab_pin.sym} 1570 530 0 0 {name=l167 lab=VG}
+C {lab_pin.sym} 1570 500 0 0 {name=l168 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1550 1000 0 0 {name=M35 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1570 970 0 0 {name=l169 lab=G2}
+C {lab_pin.sym} 1530 1000 0 0 {name=l170 lab=G0}
+C {lab_pin.sym} 1570 1030 0 0 {name=l171 lab=VG}
+C {lab_pin.sym} 1570 1000 0 0 {name=l172 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1550 1500 0 0 {name=M36 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1570 1470 0 0 {name=l173 lab=G3}
+C {lab_pin.sym} 1530 1500 0 0 {name=l174 lab=G1}
+C {lab_pin.sym} 1570 1530 0 0 {name=l175 lab=VG}
+C {lab_pin.sym} 1570 1500 0 0 {name=l176 lab=VSS}
+T {M33: pulls the gate to VG while the opposite phase is on, so the low level is VG and the high level VG + k VDD from the first pulse} 1510 -160 0 0 0 0.2 0.2 {}
+T {M33: 4 um keeps the low level within a few mV of VG against R1 at ss_cold, 10 fF on each gate} 1510 -140 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1750 0 0 0 {name=C13 model=cap_cmim w=45e-6 l=45e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1750 -30 0 0 {name=l177 lab=VG}
+C {lab_pin.sym} 1750 30 0 0 {name=l178 lab=VSS}
+T {C13: 3 pF decoupling, VG supplies the restore charge} 1710 60 0 0 0 0.2 0.2 {}
