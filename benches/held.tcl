@@ -15,8 +15,6 @@ namespace eval held {
 #   rsw: the extra switch resistance per side of the floating 200 ohm reference
 proc held::deck {title code rsw body {core rx_core} {extra {}}} {
     variable coupling
-    set on [expr {0.75 * $coupling}]
-    set off [expr {0.25 * $coupling}]
     return [join [list \
         $title \
         [bench::preamble] \
@@ -25,10 +23,10 @@ proc held::deck {title code rsw body {core rx_core} {extra {}}} {
         "vdd vdd 0 dc $bench::vdd" \
         [bench::code_sources $code] \
         "* gates held at the switching on- and off-levels" \
-        "bg0 g0h 0 v = v(vg) + [expr {$on * $bench::vdd}]" \
-        "bg1 g1h 0 v = v(vg) - [expr {$off * $bench::vdd}]" \
-        "bg2 g2h 0 v = v(vg) - [expr {$off * $bench::vdd}]" \
-        "bg3 g3h 0 v = v(vg) - [expr {$off * $bench::vdd}]" \
+        "bg0 g0h 0 v = v(vg) + [expr {$coupling * $bench::vdd}]" \
+        "bg1 g1h 0 v = v(vg)" \
+        "bg2 g2h 0 v = v(vg)" \
+        "bg3 g3h 0 v = v(vg)" \
         "rg0 g0h g0 1k noisy=0" \
         "rg1 g1h g1 1k noisy=0" \
         "rg2 g2h g2 1k noisy=0" \
@@ -148,13 +146,12 @@ proc held::operating_point {} {
 }
 
 # Return the deck lines of the four 25 % LO phases from 50 ohm sources, LOk in the k-th quarter, with
-# each gate (named prefix0 to prefix3) started at its switching average
+# each gate (named prefix0 to prefix3) started at its low level VG
 proc held::lo_lines {period prefix vg} {
-    variable coupling
     variable edge
     set vdd $bench::vdd
     set width [expr {$period / 4.0 - $edge}]
-    set start [expr {$vg - 0.25 * $coupling * $vdd}]
+    set start $vg
     set lines {}
     for {set phase 0} {$phase < 4} {incr phase} {
         set delay [expr {$phase * $period / 4.0}]
