@@ -173,8 +173,8 @@ off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/p
 | `xschem/` | one schematic per block: `mixer`, `lo_driver`, `bias`, and `slice` built from `tia_main`, `tia_aux`, `opamp3`, `lnta`, `rf2_trim` and `combiner` |
 | `spice/rx.spice` | the receiver top level, hand-written SPICE over the cells |
 | `model/` | the Verilog-A baseband model: `mixer_bb`, `opamp_bb` and `lnta_bb`, and `channel.spice`, which builds the model receiver `rx_bb` and its slice `slice_bb` from them |
-| `benches/` | `conv`, `noise`, `loop`, `startup` and `model` (Tcl command benches over the receiver), `slice_gain` (plain deck of the slice), and block decks in `benches/blocks/` |
-| `meas/` | the measurements: single-bin DFT, S11, phase margin, noise figure, IIP3 and the phase of IM3 |
+| `benches/` | `conv`, `noise`, `loop`, `startup`, `lo_start` and `model` (Tcl command benches over the receiver), `slice_gain` (plain deck of the slice), and block decks in `benches/blocks/` |
+| `meas/` | the measurements: single-bin DFT, S11, phase margin, noise figure, IIP3, the phase of IM3 and the oxide stress of MOS terminals |
 | `tests/` | tcltest cases of the measurements and of the model, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `layout/` | `slice.tcl`, the Magic Tcl script that draws the I slice; `fingers.tcl`, which merges the MOS fingers of its extraction for simulation; `picture.py`, the KLayout script of the layout picture |
 | `signoff/` | `tiara.toml` (the receiver) and `slice.toml` (the drawn slice), the locked limits they include, and `pending` |
