@@ -69,6 +69,10 @@ channel at VCM = 0.595 V. In this design the largest VGS at every corner is the 
 36.75 mW. The CI run of de1b5f1 gave the former design the same gain and power at tt to the printed
 digits.
 
+The restore NMOS M33 to M36 saw at most 1.207 V of VGS or VGD at ff_cold (1.119 V at tt, 1.036 V at
+ss_cold, 1.026 V at ss_hot), read with the same measurement from the gate and VG waveforms that these
+`lo_start` runs wrote. The bench itself judges only the mixer switches.
+
 VGB is not bounded by the 1.65 V rows. It equals the on-level of the gate, as in steady state of the
 former design, while the channel is inverted and the oxide sees VGS.
 
