@@ -2,13 +2,14 @@ lo_driver and mixer switching at 1 GHz
 
 * corner: tt, 1.2 V, 27 C
 * Swap the three .lib sections, .temp and vdd to run another corner. VCM and VG follow vdd.
+* VG is the gates' low level, as bias makes it.
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .temp 27
 .param vdd=1.2
 .param vcm={vdd/2}
-.param vg={vcm + 0.3}
+.param vg={vcm/2 + 0.28*vdd}
 .param period=1n
 .param edge=30p
 .param arf=10m
@@ -88,19 +89,19 @@ meas tran idd avg i(Vdd) from=150n to=200n
 let power_mw = -idd*vdd*1e3
 print power_mw
 
-* gate DC settling
+* gate DC settling against the mean of a 25 % pulse on VG
 meas tran g0_mean_45n avg v(g0) from=40n to=50n
 meas tran g0_mean_95n avg v(g0) from=90n to=100n
 meas tran g0_mean avg v(g0) from=150n to=200n
 meas tran g1_mean avg v(g1) from=150n to=200n
 meas tran g2_mean avg v(g2) from=150n to=200n
 meas tran g3_mean avg v(g3) from=150n to=200n
-let settle_45n_mv = (g0_mean_45n - vg)*1e3
-let settle_95n_mv = (g0_mean_95n - vg)*1e3
-let gate0_error_mv = (g0_mean - vg)*1e3
-let gate1_error_mv = (g1_mean - vg)*1e3
-let gate2_error_mv = (g2_mean - vg)*1e3
-let gate3_error_mv = (g3_mean - vg)*1e3
+let settle_45n_mv = (g0_mean_45n - vg - coupling*vdd/4)*1e3
+let settle_95n_mv = (g0_mean_95n - vg - coupling*vdd/4)*1e3
+let gate0_error_mv = (g0_mean - vg - coupling*vdd/4)*1e3
+let gate1_error_mv = (g1_mean - vg - coupling*vdd/4)*1e3
+let gate2_error_mv = (g2_mean - vg - coupling*vdd/4)*1e3
+let gate3_error_mv = (g3_mean - vg - coupling*vdd/4)*1e3
 print settle_45n_mv settle_95n_mv gate0_error_mv gate1_error_mv gate2_error_mv gate3_error_mv
 
 * input impedance at LO+20 MHz from a single-bin DFT of the coherent window
