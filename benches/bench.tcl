@@ -13,6 +13,7 @@ source [file join $bench::root meas noise.tcl]
 source [file join $bench::root meas rf.tcl]
 source [file join $bench::root meas fit.tcl]
 source [file join $bench::root meas trim.tcl]
+source [file join $bench::root meas stress.tcl]
 
 proc bench::env {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
