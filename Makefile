@@ -60,7 +60,7 @@ RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 .PHONY: typical
 all: typical
 typical: netlist layout extract model
-	$(TCLSH) benches/typical.tcl conv noise loop startup model
+	$(TCLSH) benches/typical.tcl conv noise loop startup lo_start model
 
 # Measurement tests, then every sign-off configuration
 test: netlist layout extract model

@@ -2,9 +2,9 @@
 
 source [file join [file dirname [file normalize [info script]]] held.tcl]
 
-# Single tone at LO+20 MHz, 100 ns to settle, then a coherent 100 ns window
+# Single tone at LO+20 MHz, 50 ns to settle, then a coherent 100 ns window
 set if_freq 20e6
-set settle 100e-9
+set settle 50e-9
 set window 100e-9
 set tone_dbm -40.0
 

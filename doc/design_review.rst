@@ -418,3 +418,85 @@ These came from the first runs of the ``model`` bench at tt, not from a reviewer
      - False miss of a planted fault (a crash is no catch)
      - The probe takes either end of the channel
      - The fault ``lnta_source_to_rail`` at every corner
+
+Review of the signed-off receiver
+---------------------------------
+
+Reviewers read the netlists, benches, measurements, layout and documents of the signed-off receiver and
+re-ran single decks at one corner each. None of the findings failed a row, but V1 and V5 let a broken
+design pass and V2 left the trim two codes from the switching circuit's null.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 15 25 15
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - ``meas::phase_margin`` returned 180° plus the unreduced phase. A 60 dB loop with poles at 100 kHz
+       and 100 MHz reads 51.9°, and the same loop times −1 read 231.9°, which passed ``pm_main``,
+       ``pm_aux``, ``pm_cm`` and ``inband_margin``. A sweep that unwrapped a whole turn off printed
+       401.7° for a true 41.7° (``doc/notes/opamp3-inband-dip.md``).
+     - False pass of every margin row
+     - The margin fails unless the loop gain at the lowest frequency lies within ±90° of 0°, and every
+       margin is reduced into (−180°, 180°]. Inside the band the margin is the phase's distance from
+       −180°, so that the lead of an AC coupling at the lowest frequencies does not read as half a turn
+       off (a first cut read the main loops' in-band margin as −180° at 40 kHz).
+     - tcltest ``pm-2`` (51.9°), ``pm-6`` to ``pm-12``; ``loop`` at every corner
+   * - V2
+     - The held deck took the switching resistance from one drive level, which reads the switches'
+       charge injection as resistance (1.59 Ω with no drive at tt). Each held baseband side was 122.6 Ω
+       at tt where the switching receiver presents 114 Ω, so the search found code 7 where the
+       switching null lies near code 5.
+     - Wrong trim codes and an overstated cancellation
+     - The switching side is the slope between ±0.2 mA of differential drive, with the 100 Ω source and
+       every baseband node ending in a copy of RB at VCM as in the receiver. The mixer alone, with its
+       baseband nodes open, reads 98 Ω at tt, because the quads share the RF nodes
+       (``doc/notes/switching-side.md``).
+     - ``noise`` prints ``switching_side_ohm`` at every corner; V3; tcltest ``slope-1`` to ``slope-4``
+   * - V3
+     - No bench compared the code found by the held search with the switching circuit.
+     - The trim's only reference was the held emulation
+     - ``conv`` drives a 10 MHz pilot current across RB of both halves of the I slice, coherent with its
+       100 ns window, and takes the switching null from the main and aux outputs, scaled over the codes
+       by the held receiver's pilot at every code
+     - Row ``code_error`` (at most one code) at every corner; tcltest ``null-1`` to ``null-9``
+   * - V4
+     - With the LO started from rest and no initial conditions, the first pulse took a gate to 2.159 V
+       at ff_cold, VGS = VGD = 1.558 V against the kit's 1.65 V, and the gates' mean relaxed over about
+       1 µs. ``conv`` started the gates with ``.ic`` and ``startup`` kept the LO static.
+     - Reliability
+     - Each gate is pulled to VG by a small NMOS while the opposite phase is high, and rests at VG
+       through 100 kΩ, so VG is the gates' low level and the first pulse lifts a gate only to
+       VG + k·VDD. VG = VCM/2 + 0.28·VDD from ``bias``, decoupled by 3 pF (``doc/notes/lo-start.md``).
+     - Bench ``lo_start`` with rows ``lo_start_vgs`` and ``lo_start_vgd`` at every corner
+   * - V5
+     - ``gate_dc`` could not fail, since a MIM-coupled gate biased through an rppd has the mean of its
+       bias for any drive, and ``as_printed`` hid the tool's check of its 0.10 mV.
+     - A row that cannot fail
+     - The row and its exception are removed. ``conv`` prints the on-level overdrive of the I switches
+       (mean gate high level less the baseband nodes' level and the switches' threshold)
+     - Rows ``lo_start_vgs``, ``lo_start_vgd`` and ``switch_overdrive``
+   * - V6
+     - No test loaded the model's parameter fits, so a swapped sign or 3/4 for 4/3 left the tests green.
+     - Untested measurement code
+     - The fits moved into ``meas/fit.tcl`` unchanged in their results, with input checks
+     - ``tests/fit.test`` and ``model-8`` to ``model-12`` of ``tests/model.test``
+   * - V7
+     - The datasheet's run table put the ``codes`` and two-tone runs inside the CI run they follow, notes
+       gave figures without a run, one note gave 810 transistors where the extraction merges 992
+       fingers into 54 devices, and ``tiara.toml`` called the rppd bodies floating metal.
+     - Records that do not name their run
+     - Every figure in the notes names its commit, bench and corner; ``doc/datasheet.tcl`` refuses runs
+       of another commit, of a dirty tree or older than the sign-off report, and prints each run's commit
+     - ``tests/runs.test``; ``doc/notes/README.md``
+   * - V8
+     - The op-amps' current follows VDD − VTN − VTP, so the core draws 57.2 mW at ff_cold (62.9 mW with
+       the LO drivers) and no row binds power away from tt.
+     - Power over the corners
+     - The datasheet's power row gives the largest power with its corner and this cause. Current control
+       of the op-amps is later work.
+     - ``conv`` prints ``power_mw`` at every corner; the datasheet

@@ -72,12 +72,14 @@ proc meas::phase_margin {freqs gains} {
     error "meas: loop gain never falls to one up to $previous_f Hz"
 }
 
-# Return {margin_deg f} of the least 180 + phase in (-180, 180] wherever the loop gain exceeds one, so
-# that a phase dip inside the band is seen; the first unity crossing counts too
+# Return {margin_deg f} of the least distance of the phase from -180 deg wherever the loop gain exceeds
+# one, so that a phase dip inside the band is seen; the first unity crossing counts too, with its sign
+#   Inside the band the distance is 180 - |phase| with the phase in (-180, 180], so a lead (an AC
+#   coupling near the lowest frequency) reads as far from -180 as the same lag, not half a turn off.
 proc meas::inband_margin {freqs gains} {
     lassign [phase_margin $freqs $gains] least where
     foreach f $freqs gain $gains unwrapped [unwrapped_phases $freqs $gains] {
-        set margin [wrap_deg [expr {180.0 + $unwrapped}]]
+        set margin [expr {180.0 - abs([wrap_deg $unwrapped])}]
         if {[mag $gain] > 1.0 && $margin < $least} {
             set least $margin
             set where $f

@@ -312,10 +312,30 @@ test pm-10 {a loop unwrapped a whole turn off gives its true margin at the cross
     list [near $pm 45.0 1e-9] [near [expr {$f_unity / sqrt(1e13)}] 1.0 1e-9]
 } -result {1 1}
 
-test pm-11 {the same loop gives its true least margin inside the band, where the phase passed -180 deg} -body {
+test pm-11 {the same loop gives its true least margin inside the band, 20 deg past -180 deg} -body {
     lassign [meas::inband_margin {*}[stepped_loop]] margin where
-    list [near $margin -20.0 1e-9] $where
+    list [near $margin 20.0 1e-9] $where
 } -result {1 1e5}
+
+# A 60 dB loop with a pole at 100 kHz and one at 100 MHz, behind an AC coupling at 1 kHz
+proc coupled {f} {
+    set coupling [meas::cdiv [list 0.0 [expr {$f / 1e3}]] [list 1.0 [expr {$f / 1e3}]]]
+    set poles [meas::cmul [list 1.0 [expr {$f / 1e5}]] [list 1.0 [expr {$f / 1e8}]]]
+    return [meas::cmul $coupling [meas::cdiv {1000.0 0.0} $poles]]
+}
+
+test pm-12 {a phase lead at the lowest frequencies is no dip: the in-band margin is the crossing's} -body {
+    set freqs {}
+    set gains {}
+    for {set i 0} {$i <= 400} {incr i} {
+        set f [expr {10.0 ** (3.5 + $i / 80.0)}]
+        lappend freqs $f
+        lappend gains [coupled $f]
+    }
+    lassign [meas::phase_margin $freqs $gains] pm
+    lassign [meas::inband_margin $freqs $gains] inband
+    list [expr {[meas::phase_deg [lindex $gains 0]] > 10.0}] [near $inband $pm 1e-9] [near $pm 51.9 0.2]
+} -result {1 1 1}
 
 test pm-3 {a loop gain below one at the start fails} -body {
     meas::phase_margin {1e3 1e4} {{0.5 0.0} {0.1 0.0}}
