@@ -17,12 +17,15 @@ and a figure that a later design replaced says so.
 | [RF2 trim: scaling to the 2 mA LNTA and the switch position](rf2_trim-switch-position.md) | the trim array's sizes and why its switches sit at the virtual ground |
 | [RF2 trim: where the null moves and the centre of the array](rf2_trim-centre.md) | the null code at every corner and crossing, and the shortened array |
 | [lo_driver gate edges](lo_driver-edges.md) | the driver taper and the edges that stay above 40 ps at the ss corners |
+| [LO start and switch gate stress](lo-start.md) | the first LO pulses that took a gate to 1.56 V VGS, and the gate's low level set by a restore NMOS |
+| [Source resistance of the held receiver and the switching null](switching-side.md) | the held deck's side resistance taken from the switching mixer with its baseband nodes ended in RB, and the pilot that checks the code on the switching circuit |
 
 ## Bench and tool notes
 
 | note | what it records |
 |---|---|
-| [Held switch against the switching one](held-switch.md) | why the held benches add a series resistance to match the switching RSW |
+| [Held switch against the switching one](held-switch.md) | why the held benches add a series resistance to match the switching RSW (its one-level measurement is superseded by the switching side note) |
+| [CI time](ci-time.md) | what each speed change of the receiver transients and benches saved, and how the figures moved |
 | [Loop bench read the reference source](loop-probe-source.md) | a loop gain spoilt by the reference source's AC magnitude |
 | [Singular matrix in the held receiver's operating point](held-singular-matrix.md) | the 1 TΩ shunt on every node of the receiver's decks |
 | [Simulating the extracted slice](extracted-slice-speed.md) | the finger merge of the extraction and the shunt on the rppd bodies |

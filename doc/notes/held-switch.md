@@ -25,3 +25,9 @@ Every bench that uses the held receiver now measures both values at its own corn
 sets the extra series resistance per side to 2·RSW(switching) − RSW(held). The held switch and the extra
 resistor then add up to the switching 2·RSW, and both count as circuit noise. The `noise` bench prints
 `rsw_held_ohm` and `rsw_switching_ohm` at every corner, and the README's table gives them.
+
+## Superseded
+
+The one-level measurement above reads the switches' charge-injection offset as resistance, and the
+mixer deck left its baseband nodes open. The held benches now take the switching side as a slope
+between two drive levels with every baseband node ending in RB, as `switching-side.md` describes.

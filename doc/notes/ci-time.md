@@ -1,0 +1,31 @@
+# CI time
+
+## Where the time went
+
+`.ci/run` of ae488d3 took 5824 s on 8 cores, about 480 CPU-minutes: 3466 s for the rows and 2291 s for
+the three planted faults. Most of it was the 200 ns receiver transients (`conv` at four corners, the
+`model` bench's own `conv` at four corners and again under the `lnta_source_to_rail` fault, and
+`conv2g`'s two), each about 16 CPU-minutes at a corner with a 5 ps step ceiling and reltol 1e-4, and
+70 % of each before its window. `startup` ran three 20 µs ramps in one deck (about 13 CPU-minutes at tt).
+
+## Changes and what each moved
+
+Every comparison below is at tt. A change was kept only where gain stayed within 0.05 dB, S11 within
+0.3 dB, NF within 0.05 dB, margins within 1° and IIP3 within 0.2 dB.
+
+| change | run | before | after |
+|---|---|---|---|
+| receiver transients: 25 ps step ceiling (output still at 5 ps) and reltol 1e-3 | `conv` deck of commit 5f56875 at code 7 with the pilot, 100 ns settling, set by hand | 19.5395 dB, −17.3283 dB, 36.752 mW; 885 s | 19.5348 dB, −17.3359 dB, 36.770 mW; 482 s |
+| settling 150 ns → 100 ns → 50 ns before a 100 ns window | same deck, 25 ps and 1e-3 | 19.5350 dB, −17.3356 dB, 90.02° I/Q (150 ns) | 19.5348 dB, −17.3359 dB, 90.00° (100 ns); 19.5347 dB, −17.3359 dB, 89.98° (50 ns) |
+| `startup` at reltol 1e-3, the three ramps as three decks at once | `startup` of commit 01b3256 and a copy of its deck | 2.753 mV, 0.841 %; 12.7 CPU-min | 2.735 mV, 0.829 %; 5.7 CPU-min |
+| switching side deck 40 ns (20 ns window) in place of 100 ns | mixer deck at tt | 39.239 mV at 0.2 mA; 47.6 CPU-s | 39.179 mV; 21.5 CPU-s |
+| `loop`: its five decks (two main loops, two aux loops at 16 codes, the common-mode loop) at once | | one after another | the same decks, wall time of the longest |
+
+The times of the first two rows are wall times of runs that shared a loaded machine, so only their ratio
+means much; the review measured the same ratio on an idle machine (943 against 520 CPU-seconds). The
+100 ns window came with the trim pilot (`doc/notes/switching-side.md`), and at 5 ps and reltol 1e-4 it
+left the tone's figures where the former 50 ns window had them (19.539 dB, −17.328 dB, 36.748 mW in the
+CI run of de1b5f1). With 50 ns of settling each receiver transient is 150 ns instead of 200 ns.
+
+`make` at typical now starts its six benches in one `signoff sim`, which shares the cores between them,
+and echoes each bench's progress lines while it runs (`benches/typical.tcl`).
