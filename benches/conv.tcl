@@ -10,6 +10,11 @@ if {$mode eq "twotone"} {
     set tone_dbm -30.0
 }
 
+# the trim pilot needs a whole period at 10 MHz
+if {$mode eq ""} {
+    set window $pilot_window
+}
+
 bench::setup
 bench::progress "conversion bench at $bench::corner"
 

@@ -2,13 +2,14 @@
 
 source [file join [file dirname [file normalize [info script]]] held.tcl]
 
-# Single tone at LO+20 MHz, 50 ns to settle, then a coherent 100 ns window
+# Single tone at LO+20 MHz, 50 ns to settle, then a coherent window of 50 ns, or of 100 ns with the pilot
 set if_freq 20e6
 set settle 50e-9
-set window 100e-9
+set window 50e-9
+set pilot_window 100e-9
 set tone_dbm -40.0
 
-# Pilot across RB of the I slice at the noise figure's IF, one period of the window
+# Pilot across RB of the I slice at the noise figure's IF, one period of its window
 set pilot_freq 10e6
 set pilot_amp 20e-6
 

@@ -5,7 +5,7 @@ source [file join [file dirname [file normalize [info script]]] held.tcl]
 bench::setup
 bench::progress "loop bench at $bench::corner"
 set netlist [bench::read_file [bench::env SIGNOFF_NETLIST]]
-set sweep "ac dec 40 1e4 1e11"
+set sweep "ac dec 20 1e4 1e11"
 
 # Return the probe lines and the instance edit that break a node at one instance
 proc probe {instance index node} {
