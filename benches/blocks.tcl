@@ -14,8 +14,10 @@ namespace eval blocks {
     # noise at 1 MHz and 10 MHz: below 1 MHz the LNTA's gate bias resistors add noise as 1/f^2
     variable noise_freqs {1e6 10e6}
     variable ac_freqs {10e3 1e6 10e6 20e6 30e6}
-    # baseband loads of the mixer runs, per side
+    # baseband loads of the mixer runs, per side, and their 50 ns window after 50 ns of settling
     variable loads {60 240}
+    variable mixer_settle 50e-9
+    variable mixer_window 50e-9
 }
 
 # Return a copy of the slice with the LNTA output and RB each reached through a 0 V source
@@ -165,6 +167,8 @@ proc blocks::slice_deck {code kind} {
 proc blocks::mixer_deck {load vg vcm} {
     variable lo_freq
     variable if_freq
+    variable mixer_settle
+    variable mixer_window
     set emf [expr {sqrt(8.0 * 100.0 * 1e-7)}]
     set lines [list "mixer with $load ohm baseband loads" [bench::preamble]]
     lappend lines \
@@ -179,8 +183,8 @@ proc blocks::mixer_deck {load vg vcm} {
         lappend lines "rl$node $node cm $load"
     }
     lappend lines {*}[held::lo_lines [expr {1.0 / $lo_freq}] g $vg]
-    lappend lines ".options method=gear reltol=1e-4" ".control" "set num_threads=1" \
-        "tran 5p 200n 150n" "linearize" \
+    lappend lines ".options method=gear reltol=1e-3" ".control" "set num_threads=1" \
+        "tran 5p [expr {$mixer_settle + $mixer_window}] $mixer_settle 25p" "linearize" \
         "wrdata mixer_$load.txt v(rfp) v(rfn) i(vsense) v(bbip) v(bbin) v(bbqp) v(bbqn)" ".endc" ".end"
     return [join $lines \n]
 }
@@ -190,11 +194,13 @@ proc blocks::mixer_deck {load vg vcm} {
 proc blocks::mixer_phasors {load} {
     variable lo_freq
     variable if_freq
+    variable mixer_settle
+    variable mixer_window
     set columns [meas::read_columns [file join $bench::dir mixer_$load.txt] 14]
     set times [lindex $columns 0]
     set rf [expr {$lo_freq + $if_freq}]
-    set t0 150e-9
-    set t1 200e-9
+    set t0 $mixer_settle
+    set t1 [expr {$mixer_settle + $mixer_window}]
     set port [lmap a [lindex $columns 1] b [lindex $columns 3] {expr {$a - $b}}]
     set vi [lmap a [lindex $columns 7] b [lindex $columns 9] {expr {$a - $b}}]
     set vq [lmap a [lindex $columns 11] b [lindex $columns 13] {expr {$a - $b}}]

@@ -247,7 +247,7 @@ proc held::switching_deck {vg vcm current} {
     }
     lappend lines \
         ".options method=gear reltol=1e-3" ".control" "set num_threads=1" \
-        "tran 5p 40n 20n 20p" "linearize v(bbip_m) v(bbin_m) i(vsensep) i(vsensen)" \
+        "tran 5p 30n 20n 25p" "linearize v(bbip_m) v(bbin_m) i(vsensep) i(vsensen)" \
         "let vdiff = mean(v(bbip_m) - v(bbin_m))" "let idiff = mean(i(vsensep) - i(vsensen)) / 2" \
         "print vdiff" "print idiff" ".endc" ".end"
     return [join $lines \n]

@@ -18,7 +18,10 @@ Every comparison below is at tt. A change was kept only where gain stayed within
 | receiver transients: 25 ps step ceiling (output still at 5 ps) and reltol 1e-3 | `conv` deck of commit 5f56875 at code 7 with the pilot, 100 ns settling, set by hand | 19.5395 dB, −17.3283 dB, 36.752 mW; 885 s | 19.5348 dB, −17.3359 dB, 36.770 mW; 482 s |
 | settling 150 ns → 100 ns → 50 ns before a 100 ns window | same deck, 25 ps and 1e-3 | 19.5350 dB, −17.3356 dB, 90.02° I/Q (150 ns) | 19.5348 dB, −17.3359 dB, 90.00° (100 ns); 19.5347 dB, −17.3359 dB, 89.98° (50 ns) |
 | `startup` at reltol 1e-3, the three ramps as three decks at once | `startup` of commit 01b3256 and a copy of its deck | 2.753 mV, 0.841 %; 12.7 CPU-min | 2.735 mV, 0.829 %; 5.7 CPU-min |
-| switching side deck 40 ns (20 ns window) in place of 100 ns | mixer deck at tt | 39.239 mV at 0.2 mA; 47.6 CPU-s | 39.179 mV; 21.5 CPU-s |
+| switching side deck 40 ns (20 ns window) in place of 100 ns, with the former open baseband nodes | mixer deck at tt | 39.239 mV at 0.2 mA; 47.6 CPU-s | 39.179 mV; 21.5 CPU-s |
+| switching side deck with RB on every node: reltol 1e-3, then 30 ns (10 ns window) and a 25 ps ceiling | `noise` decks of commit 1a9da1b at tt, set by hand | 228.56 Ω differential; 30 CPU-s a level | 228.55 Ω, 13 CPU-s; 228.33 Ω, 8 CPU-s |
+| mixer block runs of `model`: 100 ns (50 ns window) in place of 200 ns, 25 ps ceiling, reltol 1e-3 | `model` bench's mixer decks at tt (tree of commit 4424392), set by hand | baseband phasor 2.6522 mV (60 Ω) and 5.2080 mV (240 Ω); 121 CPU-s | 2.6492 mV and 5.2000 mV; 33 CPU-s |
+| `loop` sweep at 20 points a decade in place of 40 | `loop` at tt, commit 4424392 | 125.5°, 66.38°, 86.99°, in band 63.97° | 125.5°, 66.39°, 86.99°, 63.99°; 5.1 CPU-min for the whole bench |
 | `loop`: its five decks (two main loops, two aux loops at 16 codes, the common-mode loop) at once | | one after another | the same decks, wall time of the longest |
 
 The times of the first two rows are wall times of runs that shared a loaded machine, so only their ratio

@@ -39,7 +39,7 @@ copy of RB at VCM, as the main TIAs' virtual grounds hold them, the mixer-only d
 
 `held::switching_side` drives ±0.2 mA differentially into the I baseband nodes of the switching mixer,
 with its 100 Ω source, the LO from `lo_driver`, and every baseband node ending in RB at VCM. It reads the
-mean differential voltage and the current into the mixer over 20 to 40 ns and takes the slope. The held
+mean differential voltage and the current into the mixer over 20 to 30 ns and takes the slope. The held
 deck adds side − 100 Ω − RSW(held) per side. `noise` prints `switching_side_ohm` at every corner.
 
 `conv` now checks the code on the switching circuit. Its transient carries the pilot (20 µA at 10 MHz,
