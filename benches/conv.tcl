@@ -4,10 +4,14 @@ source [file join [file dirname [file normalize [info script]]] conversion.tcl]
 
 set mode [lindex $argv 0]
 
-# the two-tone record: tones at LO+20 and LO+30 MHz, IM3 at LO+10 MHz, 100 ns window
+# the two-tone record: tones at LO+20 and LO+30 MHz, IM3 at LO+10 MHz, 100 ns window, with the
+# recorded runs' 150 ns of settling, 5 ps steps and reltol 1e-4, because the IM3 lies 80 dB down
 if {$mode eq "twotone"} {
     set window 100e-9
     set tone_dbm -30.0
+    set settle 150e-9
+    set step_max 5e-12
+    set tolerances "reltol=1e-4"
 }
 
 # the trim pilot needs a whole period at 10 MHz

@@ -13,14 +13,16 @@ set tone_dbm -40.0
 set pilot_freq 10e6
 set pilot_amp 20e-6
 
-# Step ceiling and tolerance of the receiver transients
+# Step ceiling and tolerances of the receiver transients
+#   The LO edges are breakpoints, so the truncation tolerance rather than the ceiling sets the step
+#   between them; trtol 15 halves the time and moves the gain by 0.02 dB against the default of 7.
 set step_max 25e-12
-set reltol 1e-3
+set tolerances "reltol=1e-3 trtol=15"
 
 # Return the transient deck of rx at one LO frequency, with a tone at each IF given
 #   With pilot set, the I slice carries the pilot current across RB of both halves.
 proc conv_deck {name lo_freq code vg ifs {pilot 0}} {
-    global settle window tone_dbm pilot_freq pilot_amp step_max reltol
+    global settle window tone_dbm pilot_freq pilot_amp step_max tolerances
     set emf [expr {sqrt(8.0 * 100.0 * 1e-3 * 10.0 ** ($tone_dbm / 10.0))}]
     set vdd $bench::vdd
 
@@ -48,7 +50,7 @@ proc conv_deck {name lo_freq code vg ifs {pilot 0}} {
         lappend lines "cload$node $node 0 0.5p"
     }
 
-    lappend lines ".options method=gear reltol=$reltol" ".control" "set num_threads=1"
+    lappend lines ".options method=gear $tolerances" ".control" "set num_threads=1"
     lappend lines "tran 5p [expr {$settle + $window}] $settle $step_max" "linearize"
     lappend lines "wrdata $name.txt v(rfp) v(rfn) i(vsense) v(outip) v(outin) v(outqp) v(outqn) v(xrx.g0) v(xrx.g1) v(xrx.g2) v(xrx.g3) v(xrx.vg) i(vdd) v(xrx.xcore.mainip) v(xrx.xcore.mainin) v(xrx.xcore.auxip) v(xrx.xcore.auxin) v(xrx.xcore.bbip) v(xrx.xcore.bbin)"
     lappend lines ".endc" ".end"

@@ -641,6 +641,29 @@ foreach name $names {
         sheet::fail "the noise bench at $name applied the folding factor $printed, not 1 + 1/4.3"
     }
 }
+# Give the supply power away from tt and its cause, and the gates' stress beside the kit's rating
+set largest ""
+foreach name $names {
+    set value [sheet::figure [file join $spec conv $name command.log] power_mw]
+    if {$largest eq "" || $value > $largest} {
+        set largest $value
+        set where $name
+    }
+}
+set stress {}
+foreach quantity {vgs_max_v vgd_max_v} {
+    set worst ""
+    foreach name $names {
+        set value [sheet::figure [file join $spec lo_start $name command.log] $quantity]
+        if {$worst eq "" || $value > $worst} {
+            set worst $value
+            set stress_corner $name
+        }
+    }
+    lappend stress [format %.3f $worst] $stress_corner
+}
+set power_text "Power is specified at tt alone. The op-amps' inverters sit at their trip points, so their current follows VDD − VTN − |VTP| of the corner, and the supply power of the receiver, LO drivers included, is largest at $where: [format %.1f $largest] mW in the `conv` run of the $signoff_run. The table of rows gives it at every corner. Current control of the op-amps is not part of this design.\n\nThe mixer switches' thin oxide is rated at VGS ≤ 1.65 V at 125 °C (SG13G2 process specification, section 2.1). With the LO started from rest and no initial conditions (`lo_start`), the largest VGS of any switch is [lindex $stress 0] V ([lindex $stress 1]) and the largest VGD [lindex $stress 2] V ([lindex $stress 3]), because the gate bias sets each gate's low level from the first LO pulse on."
+
 set noise_text "Noise figures are `.noise` estimates of the clocked receiver with the switches of phase 0 held on. The four-path folding is applied as the factor 1 + 1/4.3 ([format %.3f $sheet::fold]), and the 200 Ω reference source makes its noise at 290 K at every corner. The noise figure and the RB cancellation are taken at a 10 MHz IF."
 
 # Compare the trim codes at each corner
@@ -806,6 +829,7 @@ set text [string map [list \
     @TRIM@ $trim_text \
     @SPEC@ $spec_text \
     @NOISE@ $noise_text \
+    @POWER@ $power_text \
     @LINEARITY@ $linearity_text \
     @AREA@ $area_text \
     @RUNS@ $runs_table] $template]
