@@ -2,9 +2,9 @@
 
 source [file join [file dirname [file normalize [info script]]] held.tcl]
 
-# Single tone at LO+20 MHz, 50 ns to settle, then a coherent window of 50 ns, or of 100 ns with the pilot
+# Single tone at LO+20 MHz, 25 ns to settle, then a coherent window of 50 ns, or of 100 ns with the pilot
 set if_freq 20e6
-set settle 50e-9
+set settle 25e-9
 set window 50e-9
 set pilot_window 100e-9
 set tone_dbm -40.0

@@ -18,6 +18,7 @@ Every comparison below is at tt. A change was kept only where gain stayed within
 | receiver transients: 25 ps step ceiling (output still at 5 ps) and reltol 1e-3 | `conv` deck of commit 5f56875 at code 7 with the pilot, 100 ns settling, set by hand | 19.5395 dB, −17.3283 dB, 36.752 mW; 885 s | 19.5348 dB, −17.3359 dB, 36.770 mW; 482 s |
 | settling 150 ns → 100 ns → 50 ns before a 100 ns window | same deck, 25 ps and 1e-3 | 19.5350 dB, −17.3356 dB, 90.02° I/Q (150 ns) | 19.5348 dB, −17.3359 dB, 90.00° (100 ns); 19.5347 dB, −17.3359 dB, 89.98° (50 ns) |
 | receiver transients: trtol 15 in place of the default 7 (a 50 ps ceiling in place of 25 ps saved nothing: 474 against 463 CPU-s) | `conv` deck of commit 4424392 at code 5 with the pilot, 50 ns settling, 100 ns window, set by hand | 19.8293 dB, −17.2738 dB, 36.768 mW, 90.00°, pilot aux/main 0.98577; 7.7 CPU-min | 19.8107 dB, −17.2819 dB, 36.799 mW, 89.97°, 0.98414; 4.3 CPU-min |
+| settling 50 ns → 25 ns | `conv` deck of commit 4424392 at code 5 with the pilot, 100 ns window, trtol 7, set by hand | 19.8293 dB, −17.2738 dB, 36.768 mW, 90.00°, 0.98577; 7.7 CPU-min | 19.8296 dB, −17.2717 dB, 36.768 mW, 90.00°, 0.98572; 5.3 CPU-min |
 | `startup` at reltol 1e-3, the three ramps as three decks at once | `startup` of commit 01b3256 and a copy of its deck | 2.753 mV, 0.841 %; 12.7 CPU-min | 2.735 mV, 0.829 %; 5.7 CPU-min |
 | switching side deck 40 ns (20 ns window) in place of 100 ns, with the former open baseband nodes | mixer deck at tt | 39.239 mV at 0.2 mA; 47.6 CPU-s | 39.179 mV; 21.5 CPU-s |
 | switching side deck with RB on every node: reltol 1e-3, then 30 ns (10 ns window) and a 25 ps ceiling | `noise` decks of commit 1a9da1b at tt, set by hand | 228.56 Ω differential; 30 CPU-s a level | 228.55 Ω, 13 CPU-s; 228.33 Ω, 8 CPU-s |
@@ -29,7 +30,7 @@ The times of the first two rows are wall times of runs that shared a loaded mach
 means much; the review measured the same ratio on an idle machine (943 against 520 CPU-seconds). The
 100 ns window came with the trim pilot (`doc/notes/switching-side.md`), and at 5 ps and reltol 1e-4 it
 left the tone's figures where the former 50 ns window had them (19.539 dB, −17.328 dB, 36.748 mW in the
-CI run of de1b5f1). With 50 ns of settling each receiver transient is 150 ns instead of 200 ns.
+CI run of de1b5f1). With 25 ns of settling, `conv`'s transient is 125 ns and the others' 75 ns, against 200 ns before.
 
 `make` at typical now starts its six benches in one `signoff sim`, which shares the cores between them,
 and echoes each bench's progress lines while it runs (`benches/typical.tcl`).
