@@ -2,6 +2,7 @@
 
 source [file join [file dirname [file normalize [info script]]] conversion.tcl]
 source [file join [file dirname [file normalize [info script]]] baseband.tcl]
+source [file join [file dirname [file normalize [info script]]] distortion.tcl]
 
 bench::setup
 bench::progress "model bench at $bench::corner"
@@ -18,7 +19,8 @@ lassign [held::search $rsw] code
 # Run the transistor receiver and the block runs at once
 bench::progress "transistor receiver, slice and mixer block runs at once, code $code"
 set decks [dict create conv [conv_deck conv 1e9 $code $vg [list $if_freq]] \
-    slice_small [blocks::slice_deck $code small] slice_tran [blocks::slice_deck $code tran]]
+    slice_small [blocks::slice_deck $code small] slice_tran [blocks::slice_deck $code tran] \
+    mixer_tones [distortion::mixer_deck $vg $vcm]]
 foreach load $blocks::loads {
     dict set decks mixer_$load [blocks::mixer_deck $load $vg $vcm]
 }
@@ -37,13 +39,20 @@ foreach load $blocks::loads {
 lassign [blocks::mixer_fit $runs [expr {2.0 * $rsw_switching}]] kc mixer_rsw crf cn residual
 set parameters [dict create \
     k [meas::mag $kc] phi [expr {atan2([lindex $kc 1], [lindex $kc 0])}] rsw $mixer_rsw rs $model::source_ohm \
-    crf $crf flo 1e9 cn $cn]
+    crf $crf flo 1e9 s3 0.0 s3q 0.0 cn $cn]
 bench::progress "mixer: k [format %.4f [meas::mag $kc]], rsw [format %.2f $mixer_rsw] ohm, crf [format %.3g $crf] F, cn [format %.3g $cn] F, largest residual [format %.2g $residual]"
 
 # Take the slice's linear parameters, the LNTA's cubic term and its noise
 set parameters [dict merge $parameters [blocks::slice_parameters]]
 set phasors [blocks::slice_two_tone]
-lassign [blocks::lnta_cubic $phasors] g3 g3_quadrature
+
+# Take the LNTA's linear response out of its current at 2 f1 - f2
+#   The slice's BB nodes carry IM3 back from the main TIA, and gm passes it on. That part is larger
+#   than the LNTA's own, so left in it gave g3 the wrong sign at tt and ss_hot.
+lassign [dict get $phasors bb] bb1 bb2 bb3
+lassign [dict get $phasors ilnta] lnta1 lnta2 lnta3
+set own [distortion::lnta_own_im3 [dict get $parameters gm] $lnta3 $bb3]
+lassign [blocks::lnta_cubic [dict replace $phasors ilnta [list $lnta1 $lnta2 $own]]] g3 g3_quadrature
 lassign [model::noise_term 1.0 [blocks::noise_densities slice_noise_lnta] {0.0 0.0} {1.0 1.0}] inl fcl
 dict set parameters g3 $g3
 dict set parameters inl $inl
@@ -65,7 +74,20 @@ lassign [dict get $phasors bb] bb1 bb2 bb3
 set drive [list $f1 $bb1 $f2 $bb2 [expr {2.0 * $f1 - $f2}] $bb3]
 bench::run_together [dict create \
     model_without [model::slice_deck model_without $without $drive] \
-    model_with [model::slice_deck model_with $with $drive]]
+    model_with [model::slice_deck model_with $with $drive] \
+    mixer_without [distortion::model_mixer_deck mixer_without $parameters] \
+    mixer_with [distortion::model_mixer_deck mixer_with [dict replace $parameters s3 $distortion::trial]]]
+
+# Set the switches' compression from the mixer's two-tone runs
+#   The switches' own IM3 dominates the receiver's at ss_hot, where the LO drive has the least overdrive.
+lassign [distortion::complex_term $distortion::trial \
+    [distortion::im3_ratio [file join $bench::dir mixer_tones.txt] 150e-9 250e-9] \
+    [distortion::im3_ratio [file join $bench::dir mixer_without.txt] 500e-9 600e-9] \
+    [distortion::im3_ratio [file join $bench::dir mixer_with.txt] 500e-9 600e-9]] s3 s3q
+dict set parameters s3 $s3
+dict set parameters s3q $s3q
+bench::progress "mixer switches: s3 [format %.4g $s3] /V^2, s3q [format %.4g $s3q] /V^2 with $distortion::load ohm loads"
+
 set main_im3 [lindex [dict get $phasors main] 2]
 set aux_im3 [lindex [dict get $phasors aux] 2]
 lassign [model::slice_im3 model_without] main_without aux_without
@@ -149,6 +171,6 @@ bench::figure s11_transistor_db [dict get $transistor s11_db]
 bench::figure mixer_fit_residual $residual
 bench::figure slice_main_error_db $main_error
 bench::figure slice_aux_error_db $aux_error
-foreach name {k rsw crf cn rb rf1 cf1 rf2 cf2 gm g3 k3m k3a a0m f1m a0a f1a enm ena inl} {
+foreach name {k rsw crf cn s3 s3q rb rf1 cf1 rf2 cf2 gm g3 k3m k3a a0m f1m a0a f1a enm ena inl} {
     bench::figure model_$name [dict get $parameters $name]
 }

@@ -45,7 +45,7 @@ rcomb_mainp mainp outn {rcomb}
 
 * Receiver on the RF envelope
 .subckt rx_bb xi xq outip outin outqp outqn
-+ k=0.9 phi=0 rsw=20 rs=100 crf=0 flo=1e9 cn=10p
++ k=0.9 phi=0 rsw=20 rs=100 crf=0 flo=1e9 s3=0 s3q=0 cn=10p
 + rb=100 rf1=1.33k cf1=1.2p
 + a0m=1000 f1m=1e6 f2m=1e9 k3m=0 cinm=0 enm=0 fcm=0
 + rf2=850 cf2=0.18p
@@ -54,7 +54,7 @@ rcomb_mainp mainp outn {rcomb}
 + rcomb=400
 
 * convert to baseband
-.model mixer mixer_bb k={k} phi={phi} rsw={rsw} rs={rs} crf={crf} flo={flo}
+.model mixer mixer_bb k={k} phi={phi} rsw={rsw} rs={rs} crf={crf} flo={flo} s3={s3} s3q={s3q}
 nmix xi xq bbip bbin bbqp bbqn mixer
 
 * load the baseband nodes

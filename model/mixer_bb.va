@@ -17,9 +17,12 @@ module mixer_bb(xi, xq, bbip, bbin, bbqp, bbqn);
     parameter real rs = 100 from [0:inf);
     parameter real crf = 0 from [0:inf);
     parameter real flo = 1e9 from [0:inf);
+    parameter real s3 = 0;
+    parameter real s3q = 0;
 
     real kc_re, kc_im, gsh;
     real x_re, x_im, vb_re, vb_im;
+    real lin_re, lin_im, level, limit;
     real env_re, env_im, cap_re, cap_im, bb_re, bb_im;
 
     analog begin
@@ -39,8 +42,17 @@ module mixer_bb(xi, xq, bbip, bbin, bbqp, bbqn);
         I(noise_im) <+ white_noise(4 * `P_K * $temperature / rsw, "switch_im");
 
         // draw the envelope current
-        env_re = (x_re - (kc_re * vb_re - kc_im * vb_im)) / rsw + V(noise_re);
-        env_im = (x_im - (kc_re * vb_im + kc_im * vb_re)) / rsw + V(noise_im);
+        lin_re = (x_re - (kc_re * vb_re - kc_im * vb_im)) / rsw;
+        lin_im = (x_im - (kc_re * vb_im + kc_im * vb_re)) / rsw;
+
+        // compress the switches with the RF level; the change is held to a quarter of the current so
+        // that a large drive cannot reverse it
+        level = x_re * x_re + x_im * x_im;
+        limit = (s3 * s3 + s3q * s3q > 0) ? 0.25 / sqrt(s3 * s3 + s3q * s3q) : 1e30;
+        if (level > limit)
+            level = limit;
+        env_re = lin_re - level * (s3 * lin_re - s3q * lin_im) + V(noise_re);
+        env_im = lin_im - level * (s3 * lin_im + s3q * lin_re) + V(noise_im);
 
         // add the RF capacitance
         cap_re = crf * (ddt(x_re) - 2 * `M_PI * flo * x_im);

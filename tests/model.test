@@ -452,4 +452,42 @@ test model-7 {lnta_bb two-tone IM3 current is (3/4) g3 A^3 and its phase follows
     set result
 } -result {1 1 1 1}
 
+test model-8 {mixer_bb switch compression gives the IM3 current -(s3 + j s3q) A^3 / rsw} -body {
+    puts "model-8: mixer_bb switch compression gives the IM3 current -(s3 + j s3q) A^3 / rsw"
+    set rsw 20.0
+    set amplitude 0.02
+    # a compressive term with a lag and an expansive one with a lead
+    set terms {lagging {2.0 -1.0} leading {-1.0 2.0}}
+    set lines [list "* mixer_bb two-tone envelope"]
+
+    # the envelope A exp(j w1 t) + A exp(j w2 t) straight on the RF nodes, baseband pairs shorted
+    foreach rail {i q} phase {90 0} {
+        lappend lines "v${rail}1 ${rail}1 0 dc 0 sin(0 $amplitude 20meg 0 0 $phase)" \
+            "v${rail}2 x$rail ${rail}1 dc 0 sin(0 $amplitude 30meg 0 0 $phase)"
+    }
+    set saved {}
+    foreach {name term} $terms {
+        lappend lines ".model $name mixer_bb k=0.9 phi=0 rsw=$rsw rs=100 s3=[lindex $term 0] s3q=[lindex $term 1]" \
+            "vsense$name xi xi$name dc 0" "n$name xi$name xq 0 0 0 0 $name"
+        lappend saved i(vsense$name)
+    }
+    lappend lines ".control" "set num_threads=1" "tran 10p 120n 0 10p" "linearize [join $saved]" \
+        "wrdata mixer_tones.txt [join $saved]" ".endc" ".end"
+    set folder [run_model mixer_tones [join $lines \n]]
+    lassign [meas::read_columns [file join $folder mixer_tones.txt] 4] times lagging - leading
+
+    set result {}
+    foreach {name term} $terms {
+        set first [meas::dft_bin $times [set $name] 20e6 20e-9 120e-9]
+        set second [meas::dft_bin $times [set $name] 30e6 20e-9 120e-9]
+        set im3 [meas::dft_bin $times [set $name] 10e6 20e-9 120e-9]
+        set ratio [meas::cdiv $im3 [meas::cmul [meas::cmul $first $first] [list [lindex $second 0] [expr {-[lindex $second 1]}]]]]
+        set expected [cscale $term [expr {-$rsw * $rsw}]]
+        report [format "%s: tone %.5g A, IM3 %.5g A, IM3 / (I1^2 conj I2) %.5g %+.5g j, expected %.5g %+.5g j" \
+            $name [meas::mag $first] [meas::mag $im3] {*}$ratio {*}$expected]
+        lappend result [expr {[crelative $ratio $expected] <= 0.02}]
+    }
+    set result
+} -result {1 1}
+
 cleanupTests
