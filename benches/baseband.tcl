@@ -9,7 +9,7 @@ namespace eval model {
     # trial values of the terms that are set by comparing model runs with the transistors
     variable trial {k3m 1.0 k3a 1.0 enm 1e-9 ena 1e-9}
     variable slice_names {rb rf1 cf1 a0m f1m f2m k3m cinm enm fcm rf2 cf2 a0a f1a f2a k3a cina ena fca gm g3 cinl coutl goutl inl fcl rcomb}
-    variable mixer_names {k phi rsw rs crf flo cn}
+    variable mixer_names {k phi rsw rs crf flo s3 s3q cn}
 }
 
 # Return the .spiceinit lines that load the model's compiled modules
