@@ -74,10 +74,12 @@ test: netlist layout extract model
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
 
-# Recorded transistor two-tone run at typical (too long for CI)
+# Recorded transistor two-tone runs beside the model (too long for CI): typical, and ss_hot, where the
+# model's IIP3 is lowest. Each corner keeps its own folder, because a run empties its folder first.
 .PHONY: twotone
-twotone: netlist
-	signoff sim signoff/tiara.toml twotone --corner tt
+twotone: netlist layout extract
+	signoff sim signoff/tiara.toml twotone --corner tt --out build/signoff/tiara.sim.twotone.tt
+	signoff sim signoff/tiara.toml twotone --corner ss_hot --out build/signoff/tiara.sim.twotone.ss_hot
 
 # The benches at crossed corners of process, passives, supply and temperature (too long for CI)
 .PHONY: crossed

@@ -525,7 +525,12 @@ set root $sheet::root
 set build $sheet::build
 set spec [file join $build signoff tiara spec]
 set codes_spec [file join $build signoff tiara.sim.codes spec codes]
-set twotone_log [file join $build signoff tiara.sim.twotone spec twotone tt command.log]
+# the two-tone records of make twotone, one folder a corner
+set twotone_corners {tt ss_hot}
+set twotone_logs {}
+foreach corner $twotone_corners {
+    dict set twotone_logs $corner [file join $build signoff tiara.sim.twotone.$corner spec twotone $corner command.log]
+}
 set slice_report [file join $build signoff slice report.json]
 set crossed_note [file join $root doc notes crossed-corners.md]
 sheet::progress "reading the runs under [sheet::shown_path $build]"
@@ -568,7 +573,7 @@ set runs_table [join [list \
     "| $signoff_run | `signoff run signoff/tiara.toml` (`make test`) | `[sheet::shown_path [file dirname $tiara_report]]` | [sheet::stamp $tiara_report] | SIGNOFF $signoff_verdict |" \
     "| slice signoff run | `signoff run signoff/slice.toml` (`make test`) | `[sheet::shown_path [file dirname $slice_report]]` | [sheet::stamp $slice_report] | SIGNOFF [dict get $slice_json verdict] |" \
     "| $codes_run | `signoff sim signoff/tiara.toml codes` (`make datasheet`) | `[sheet::shown_path [file dirname [file dirname $codes_spec]]]` | [sheet::stamp [file join $codes_spec $typical command.log]] | not a sign-off |" \
-    "| $twotone_run | `signoff sim signoff/tiara.toml twotone --corner tt` (`make twotone`) | `[sheet::shown_path [file dirname [file dirname [file dirname [file dirname $twotone_log]]]]]` | [sheet::stamp $twotone_log] | not a sign-off |" \
+    {*}[lmap {corner log} $twotone_logs {string cat "| $twotone_run at $corner | `signoff sim signoff/tiara.toml twotone --corner $corner` (`make twotone`) | `[sheet::shown_path [file dirname [file dirname [file dirname [file dirname $log]]]]]` | [sheet::stamp $log] | not a sign-off |"}] \
     "| crossed corners | `make crossed` on commit $crossed_commit, recorded in `[sheet::shown_path $crossed_note]` | | | |"] \n]
 
 # List the corners
@@ -682,7 +687,7 @@ set trim_text [join [list \
     $crossing_table] \n]
 
 # Set the model's linearity beside the two-tone
-set lines [list "| corner | IIP3, IM3 at 10 MHz (model) | least IIP3 over 1 to 20 MHz (model) | gain, model / transistors | code | two-tone IIP3 (transistors) |" "|---|---|---|---|---|---|"]
+set lines [list "| corner | IIP3, IM3 at 10 MHz (model) | IM3 phase (model) | least IIP3 over 1 to 20 MHz (model) | gain, model / transistors | code | two-tone IIP3 and IM3 phase (transistors) |" "|---|---|---|---|---|---|---|"]
 set gain_curves {}
 set iip3_curves {}
 set others {}
@@ -690,11 +695,13 @@ foreach name $names {
     set folder [file join $spec model $name]
     set log [file join $folder command.log]
     set two —
-    if {$name eq $typical} {
-        set two "[sheet::minus [format %.1f [sheet::figure $twotone_log iip3_transistor_dbm]]] dBm at code [sheet::code_figure $twotone_log code]"
+    if {[dict exists $twotone_logs $name]} {
+        set record [dict get $twotone_logs $name]
+        set two "[sheet::minus [format %.1f [sheet::figure $record iip3_transistor_dbm]]] dBm, [sheet::minus [format %.0f [sheet::figure $record im3_phase_deg]]]° at code [sheet::code_figure $record code]"
     }
-    lappend lines [format "| %s | %s dBm | %s dBm | %s / %s dB (error %s dB) | %d | %s |" $name \
+    lappend lines [format "| %s | %s dBm | %s° | %s dBm | %s / %s dB (error %s dB) | %d | %s |" $name \
         [sheet::minus [format %.1f [sheet::figure $log iip3_dbm]]] \
+        [sheet::minus [format %.0f [sheet::figure $log im3_phase_deg]]] \
         [sheet::minus [format %.1f [sheet::figure $log iip3_wide_dbm]]] \
         [sheet::minus [format %.2f [sheet::figure $log gain_model_db]]] \
         [sheet::minus [format %.2f [sheet::figure $log gain_transistor_db]]] \
@@ -724,11 +731,11 @@ foreach name $names {
     }
     lappend iip3_curves $name $joined $alone
 }
-set twotone_cells [sheet::read_text [file join [file dirname $twotone_log] cells.spice]]
+set twotone_cells [sheet::read_text [file join [file dirname [dict get $twotone_logs $typical]] cells.spice]]
 set twotone_view [expr {[regexp -line {^\* slice, extracted} $twotone_cells] ? "the extracted slice" : "the schematics"}]
 
 set linearity_text [join [list \
-    "IIP3 is taken on the Verilog-A baseband model of the receiver, with −30 dBm tones at LO+20 and LO+30 MHz and the IM3 product at LO+10 MHz. The `model` bench of the $signoff_run also compares the model's gain at 20 MHz IF with the transistors' at each corner. The transistor two-tone at $typical is the $twotone_run of `make twotone`, run on $twotone_view." \
+    "IIP3 is taken on the Verilog-A baseband model of the receiver, with −30 dBm tones at LO+20 and LO+30 MHz and the IM3 product at LO+10 MHz. The `model` bench of the $signoff_run also compares the model's gain at 20 MHz IF with the transistors' at each corner. The transistor two-tones at [join $twotone_corners { and }] are the $twotone_run of `make twotone`, run on $twotone_view. The IM3 phase is taken against 2 phase(f1) − phase(f2) of the tones at the I output, 0° for an expansive and 180° for a compressive third order." \
     "" \
     [join $lines \n] \
     "" \
@@ -835,7 +842,7 @@ sheet::plot datasheet_iip3_if.png [join [list {*}$blocks {*}$axes \
 
 # Write the datasheet
 set handle [open [file join $sheet::doc datasheet.md] w]
-puts $handle "<!-- Written by make datasheet (doc/datasheet.tcl) at commit $commit from the $signoff_run in [sheet::shown_path [file dirname $tiara_report]], the slice signoff run in [sheet::shown_path [file dirname $slice_report]], the $codes_run in [sheet::shown_path [file dirname [file dirname $codes_spec]]], the $twotone_run in [sheet::shown_path [file dirname [file dirname [file dirname [file dirname $twotone_log]]]]] and the crossed corners of make crossed on commit $crossed_commit. Edit doc/datasheet.md.in, not this file. -->"
+puts $handle "<!-- Written by make datasheet (doc/datasheet.tcl) at commit $commit from the $signoff_run in [sheet::shown_path [file dirname $tiara_report]], the slice signoff run in [sheet::shown_path [file dirname $slice_report]], the $codes_run in [sheet::shown_path [file dirname [file dirname $codes_spec]]], the $twotone_run in [join [lmap {corner log} $twotone_logs {sheet::shown_path [file dirname [file dirname [file dirname [file dirname $log]]]]}] { and }], and the crossed corners of make crossed on commit $crossed_commit. Edit doc/datasheet.md.in, not this file. -->"
 puts -nonewline $handle $text
 close $handle
 sheet::progress "wrote [sheet::shown_path [file join $sheet::doc datasheet.md]]"
