@@ -94,11 +94,15 @@ edges, and the combiner on the axis is interdigitated. The picture is written by
 The crossings of process, passives, supply and temperature are recorded in
 `doc/notes/crossed-corners.md` (`make crossed`, outside CI).
 
-The transistor two-tone record (`make twotone`: the `conv` transient of the receiver with two −30 dBm
-tones at LO+20 and LO+30 MHz and a 100 ns window, at tt) gives an IIP3 of +11.58 dBm, with the IM3 at
-−128.2° against 2 phase(f1) − phase(f2) of the tones. It was run on the tree of commit d2e6c25, whose
-circuits are those of the table. The model gives +13.38 dBm and −80.5° at tt in the CI run, 1.8 dB and
-47.7° from the transistors, inside the agreement limit of 3 dB and 90° that `doc/notes/model.md`
+The transistor two-tone records (`make twotone`: the `conv` transient of the receiver with two −30 dBm
+tones at LO+20 and LO+30 MHz and a 100 ns window) give an IIP3 of +11.58 dBm at tt and +9.25 dBm at
+ss_hot, with the IM3 at −128.2° and 170.4° against 2 phase(f1) − phase(f2) of the tones. They were run
+on the tree of commit 122daf1, whose circuits are those of the table. The IIP3 rows above come from the
+CI run of de1b5f1, whose model took the LNTA's cubic term with the wrong sign and had linear mixer
+switches (the note "Model IM3 at ss_hot"). The `model` bench of commit 122daf1 gives +11.79 dBm and
+−133.2° at tt, and +9.46 dBm and 161.5° at ss_hot, with `iip3_wide_dbm` at 10.97 and 9.18 dBm and
+`gain_error_db` at 0.013 and 0.018 dB. That is 0.2 dB and 5° from the transistors at tt, 0.2 dB and 9°
+at ss_hot, inside the agreement limit of 3 dB and 90° that the note "Baseband model and its block runs"
 states and justifies.
 
 CI also runs the planted faults in `tests/faults/`, each a patch applied to a copy of the project, whose
@@ -144,8 +148,8 @@ make        # netlist the cells, draw and extract the slice, build the model, an
 make test   # what CI runs: the same builds, the measurement and model tests, then signoff run on every configuration
 ```
 
-`make twotone` runs the recorded transistor two-tone at typical and `make crossed` the benches at six
-crossed corners. Both are too long for CI. `make model` compiles the Verilog-A modules into
+`make twotone` runs the recorded transistor two-tones at tt and ss_hot, and `make crossed` the benches
+at six crossed corners. Both are too long for CI. `make model` compiles the Verilog-A modules into
 `build/model/`. `make datasheet` writes `doc/datasheet.md` and its plots from the last `make test` (it
 runs the `codes` bench at the four corners first, and installs Debian's `gnuplot-nox` if gnuplot is
 missing). `make layout` draws the I slice into `build/layout/slice.gds`,

@@ -28,7 +28,7 @@ defaults in `model/channel.spice`:
 
 ```
 .include model/channel.spice
-x1 xi xq outip outin outqp outqn rx_bb k=0.85 phi=0.2 rsw=11.3 rb=130 gm=0.02 a0m=2000 f1m=3meg
+x1 xi xq outip outin outqp outqn rx_bb k=0.85 phi=0.2 rsw=11.3 s3=1.5 s3q=0.8 rb=130 gm=0.02 a0m=2000 f1m=3meg
 x2 bbp bbn outp outn mainp mainn auxp auxn slice_bb rb=130 rf1=1.5k gm=0.02 rcomb=400
 ```
 
@@ -50,6 +50,15 @@ has the gain +gm·Z2 while the main path has −Z1/RB. The crossed combiner then
 For an envelope above the LO (`xq` 90° behind `xi`), the Q outputs of `rx_bb` lag the I outputs by 90°.
 The transistor receiver's Q output leads I by 90° for a tone above the LO, so you must invert Q, or drive
 `xq` with the negative imaginary part of the envelope, before you compare the two.
+
+## Switch compression
+
+`mixer_bb` compresses its envelope current with the RF level. With x the RF envelope and u = x − kc·vb
+the drop across the switches, the current is (u / rsw)(1 − (s3 + j s3q)|x|²), with s3 and s3q in 1/V².
+A positive s3 compresses, and s3q turns the IM3 in phase. Two tones of envelope amplitude A at the RF
+nodes, with the baseband pairs shorted, give an IM3 current of −(s3 + j s3q) A³ / rsw at 2 f1 − f2.
+The change is held to a quarter of the current, so that a large drive cannot reverse it. Both default
+to 0, a linear mixer, and an AC run sees neither because it starts from x = 0.
 
 ## Workarounds
 
