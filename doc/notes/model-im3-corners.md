@@ -77,3 +77,7 @@ The gains are those of the CI run of de1b5f1 (19.53 and 18.94 dB on the model), 
 of the change acts on a small signal. The lowest in-band IIP3 (`iip3_wide_dbm`) is 10.97 dBm at tt and
 9.18 dBm at ss_hot. The model was not run at ss_cold and ff_cold, and neither corner has a transistor
 two-tone.
+
+The planted fault `lnta_source_to_rail` still fails the `iip3` row. The same scratch copy of the `model`
+bench on the tree of 122daf1 with the patch applied gave −19.12 dBm at tt (code 15, `gain_error_db`
+0.023 dB), as before the change.
