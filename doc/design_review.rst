@@ -500,3 +500,15 @@ design pass and V2 left the trim two codes from the switching circuit's null.
      - The datasheet's power row gives the largest power with its corner and this cause. Current control
        of the op-amps is later work.
      - ``conv`` prints ``power_mw`` at every corner; the datasheet
+   * - V9
+     - The transistor two-tone at ss_hot gave +9.25 dBm with the IM3 at 170.4°, where the model gave
+       +11.27 dBm and −66.3°: 2.0 dB and 123° apart, outside the model's own limit of 3 dB and 90°.
+       The LNTA's cubic fit took the IM3 that the baseband nodes carry back from the main TIA, passed on
+       by gm, for the LNTA's own, which gave g3 the wrong sign at tt and ss_hot, and the model had no
+       compression of the mixer switches, whose IM3 dominates at ss_hot.
+     - The model's cubic terms did not hold at its worst corner
+     - The LNTA's g3 is fitted without its linear response to the baseband IM3, and ``mixer_bb`` carries
+       a switch compression s3 + j·s3q, fitted from a two-tone run of the switching mixer
+       (``doc/notes/model-im3-corners.md``)
+     - ``make twotone`` at tt and ss_hot beside the ``model`` bench; tcltest ``model-13`` and
+       ``distortion-1`` to ``distortion-6``

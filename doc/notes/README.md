@@ -33,6 +33,7 @@ and a figure that a later design replaced says so.
 | [The planted RHP-zero fault and the drawn slice](fault-rhp-zero-layout.md) | a fault made in the schematic only, and its patch on both views |
 | [tia: child cells missing from the netlist](tia-netlist-pdk.md) | xschem netlists that lost their children under another PDK setting |
 | [Baseband model in ngspice](model-equations.md) | how you build, load and instantiate the Verilog-A model, and its signs |
+| [Model IM3 at ss_hot](model-im3-corners.md) | the LNTA cubic fit that took the main TIA's IM3 for its own, the switches' compression, and the two attempts |
 | [Baseband model and its block runs](model.md) | where each model parameter is taken from, what the model leaves out and the trouble met |
 
 ## Records
