@@ -78,8 +78,9 @@ test: netlist layout extract model
 .PHONY: twotone
 twotone: netlist layout extract
 	$(TCLSH) doc/runs.tcl build/signoff/twotone.commit.txt
-	signoff sim signoff/tiara.toml twotone --corner tt --out build/signoff/tiara.sim.twotone.tt
-	signoff sim signoff/tiara.toml twotone --corner ss_hot --out build/signoff/tiara.sim.twotone.ss_hot
+	signoff sim signoff/tiara.toml twotone --corner tt --out build/signoff/tiara.sim.twotone.tt & typical=$$!; \
+	signoff sim signoff/tiara.toml twotone --corner ss_hot --out build/signoff/tiara.sim.twotone.ss_hot & hot=$$!; \
+	wait $$typical && wait $$hot
 
 # The benches at crossed corners of process, passives, supply and temperature (too long for CI)
 .PHONY: crossed
