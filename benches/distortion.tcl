@@ -7,6 +7,9 @@ namespace eval distortion {
     variable lo_freq 1e9
     variable tones {20e6 30e6}
     variable trial 1.0
+    # the mixer run settles for 50 ns, then one period of the 10 MHz spacing
+    variable settle 50e-9
+    variable window 100e-9
 }
 
 # Return the peak EMF of one tone, available from 100 ohm
@@ -20,6 +23,8 @@ proc distortion::mixer_deck {vg vcm} {
     variable load
     variable lo_freq
     variable tones
+    variable settle
+    variable window
     lassign $tones f1 f2
     set emf [emf]
     set lines [list "mixer two-tone with $load ohm baseband loads" [bench::preamble]]
@@ -37,9 +42,8 @@ proc distortion::mixer_deck {vg vcm} {
     }
     lappend lines {*}[held::lo_lines [expr {1.0 / $lo_freq}] g $vg]
 
-    # 150 ns to settle, then one period of the 10 MHz spacing
     lappend lines ".options method=gear reltol=1e-4" ".control" "set num_threads=1" \
-        "tran 5p 250n 150n" "linearize" "wrdata mixer_tones.txt v(bbip) v(bbin)" ".endc" ".end"
+        "tran 5p [expr {$settle + $window}] $settle" "linearize" "wrdata mixer_tones.txt v(bbip) v(bbin)" ".endc" ".end"
     return [join $lines \n]
 }
 

@@ -81,7 +81,7 @@ bench::run_together [dict create \
 # Set the switches' compression from the mixer's two-tone runs
 #   The switches' own IM3 dominates the receiver's at ss_hot, where the LO drive has the least overdrive.
 lassign [distortion::complex_term $distortion::trial \
-    [distortion::im3_ratio [file join $bench::dir mixer_tones.txt] 150e-9 250e-9] \
+    [distortion::im3_ratio [file join $bench::dir mixer_tones.txt] $distortion::settle [expr {$distortion::settle + $distortion::window}]] \
     [distortion::im3_ratio [file join $bench::dir mixer_without.txt] 500e-9 600e-9] \
     [distortion::im3_ratio [file join $bench::dir mixer_with.txt] 500e-9 600e-9]] s3 s3q
 dict set parameters s3 $s3
