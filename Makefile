@@ -62,13 +62,23 @@ all: typical
 typical: netlist layout extract model
 	$(TCLSH) benches/typical.tcl conv noise loop startup lo_start model
 
-# Measurement tests, then every sign-off configuration
+# Measurement tests, then every sign-off configuration, all at once: each but the last writes its log,
+# which is printed when it ends, and the last prints as it runs
 test: netlist layout extract model
 	$(TCLSH) tests/all.tcl
 	$(TCLSH) doc/runs.tcl build/signoff/commit.txt
-	@status=0; for config in $(RUN_CONFIGS); do \
-		echo "== signoff run $$config"; \
-		signoff run $$config || status=1; \
+	@status=0; background=""; last=$(lastword $(RUN_CONFIGS)); \
+	for config in $(filter-out $(lastword $(RUN_CONFIGS)),$(RUN_CONFIGS)); do \
+		log=build/signoff/$$(basename $$config .toml).run.log; \
+		echo "== signoff run $$config, in the background into $$log"; \
+		signoff run $$config > $$log 2>&1 & background="$$background $$!:$$config:$$log"; \
+	done; \
+	echo "== signoff run $$last"; \
+	signoff run $$last || status=1; \
+	for entry in $$background; do \
+		pid=$${entry%%:*}; rest=$${entry#*:}; config=$${rest%%:*}; log=$${rest#*:}; \
+		wait $$pid || status=1; \
+		echo "== signoff run $$config"; cat $$log; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
