@@ -16,6 +16,22 @@ proc tally {args} {
 }
 trace add execution ::tcltest::cleanupTests enter tally
 
+# Note every test file that a Tcl error stops before its end
+set stopped {}
+proc note_stop {command code result operation} {
+    set file [lindex $command end]
+    if {$code == 1 && [string match *.test $file]} {
+        lappend ::stopped [file tail $file]
+    }
+}
+trace add execution ::source leave note_stop
+
 runAllTests
 puts "tcltest: [dict get $totals Passed] passed, [dict get $totals Failed] failed"
+
+# A test file that stops on an error has run only part of its cases, which is a failure too
+if {[llength $stopped] > 0} {
+    puts "tcltest: stopped by an error: [join $stopped {, }]"
+    exit 1
+}
 exit [expr {[dict get $totals Failed] > 0 || [dict get $totals Total] == 0}]

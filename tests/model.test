@@ -610,6 +610,7 @@ test model-12 {noise_term sets opamp_bb's density and flicker corner from runs w
     lassign [meas::noise_term 1e-9 $truth $without $with {1e6 10e6}] density corner
     report [format "density %.5g V/rtHz, corner %.5g Hz, against 3e-9 and 2e6" $density $corner]
     list [near [expr {$density / 3e-9}] 1.0 1e-3] [near [expr {$corner / 2e6}] 1.0 1e-3]
+} -result {1 1}
 
 test model-13 {mixer_bb switch compression gives the IM3 current -(s3 + j s3q) A^3 / rsw} -body {
     puts "model-13: mixer_bb switch compression gives the IM3 current -(s3 + j s3q) A^3 / rsw"
