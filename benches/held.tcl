@@ -11,6 +11,8 @@ namespace eval held {
     # differential drive of the switching resistance run, and the floating noise reference
     variable drive 0.2e-3
     variable reference_ohm 200.0
+    # node voltages of the held operating point, set by held::operating_point
+    variable nodesets {}
     variable outputs {outip outin outqp outqn xrx.mainip xrx.mainin xrx.mainqp xrx.mainqn xrx.auxip xrx.auxin xrx.auxqp xrx.auxqn}
 }
 
@@ -18,10 +20,12 @@ namespace eval held {
 #   rsw: the extra switch resistance per side of the floating 200 ohm reference
 proc held::deck {title code rsw body {core rx_core} {extra {}}} {
     variable coupling
+    variable nodesets
     return [join [list \
         $title \
         [bench::preamble] \
         $extra \
+        {*}$nodesets \
         "xrx rfp rfn g0 g1 g2 g3 outip outin outqp outqn d0 d1 d2 d3 vg vdd 0 $core" \
         "vdd vdd 0 dc $bench::vdd" \
         [bench::code_sources $code] \
@@ -168,6 +172,27 @@ proc held::pilot_read {log} {
     return $sweep
 }
 
+# Keep every node voltage of the held receiver's operating point as a .nodeset for the later decks
+#   Without it each operating point of the cold corners spends seconds in gmin stepping; from the nodesets
+#   Newton converges at once to the same solution.
+proc held::take_nodesets {path} {
+    variable nodesets
+    set lines {}
+    foreach line [split [bench::read_file $path] \n] {
+        if {![regexp {^\s*(\S+)\s+=\s+(\S+)\s*$} $line -> node value] || [string first # $node] >= 0} {
+            continue
+        }
+        if {![meas::finite $value]} {
+            error "held: the operating point gives $node as '$value'"
+        }
+        lappend lines ".nodeset v($node)=$value"
+    }
+    if {[llength $lines] < 100} {
+        error "held: $path lists only [llength $lines] node voltages"
+    }
+    set nodesets $lines
+}
+
 # Return {rsw vg vcm offset vth} from an operating point of the held receiver, where offset is the
 # largest distance of a TIA or combined output from the VCM of bias, and vth the held switches' threshold
 proc held::operating_point {} {
@@ -180,8 +205,9 @@ proc held::operating_point {} {
     foreach node [concat $outputs xrx.xbias.vcm] {
         lappend prints "print v($node)"
     }
-    set body [join [list "op" "print v(vg)" "print v(xrx.su)" {*}$prints] \n]
+    set body [join [list "op" "print v(vg)" "print v(xrx.su)" {*}$prints "set width=1000" "print all > held_op_all.txt"] \n]
     set log [bench::run held_op [deck "held receiver operating point" 8 10 $body]]
+    take_nodesets [file join $bench::dir held_op_all.txt]
 
     # the start-up switches short the LNTA gates, so SU must be released here
     set startup [bench::logged $log v(xrx.su)]
@@ -296,13 +322,18 @@ proc held::reference {} {
 
 # Return the noise densities at an output of the held receiver for one code
 proc held::noise {name code rsw output} {
+    bench::run $name [noise_deck $name $code $rsw $output]
+    return [meas::read_noise [file join $bench::dir $name.txt]]
+}
+
+# Return the deck that lists the noise densities at an output of the held receiver for one code
+proc held::noise_deck {name code rsw output} {
     variable if_freq
     set body [join [list \
         "noise $output vin lin 1 $if_freq $if_freq 1" \
         "setplot noise1" \
         "print all > $name.txt"] \n]
-    bench::run $name [deck "held receiver noise at code $code" $code $rsw $body]
-    return [meas::read_noise [file join $bench::dir $name.txt]]
+    return [deck "held receiver noise at code $code" $code $rsw $body]
 }
 
 # Return the RB noise density of the I slice in a noise listing
