@@ -83,14 +83,17 @@ test: netlist layout extract model
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
 
-# Recorded transistor two-tone runs beside the model (too long for CI): typical, and ss_hot, where the
-# model's IIP3 is lowest. Each corner keeps its own folder, because a run empties its folder first.
+# Recorded transistor two-tone runs beside the model (too long for CI) at tt, ss_hot and ss_cold, the
+# corners of the model's lowest IIP3, all at once. Each corner keeps its own folder, because a run
+# empties its folder first.
+TWOTONE_CORNERS := tt ss_hot ss_cold
 .PHONY: twotone
 twotone: netlist layout extract
 	$(TCLSH) doc/runs.tcl build/signoff/twotone.commit.txt
-	signoff sim signoff/tiara.toml twotone --corner tt --out build/signoff/tiara.sim.twotone.tt & typical=$$!; \
-	signoff sim signoff/tiara.toml twotone --corner ss_hot --out build/signoff/tiara.sim.twotone.ss_hot & hot=$$!; \
-	wait $$typical && wait $$hot
+	@pids=""; for corner in $(TWOTONE_CORNERS); do \
+		signoff sim signoff/tiara.toml twotone --corner $$corner --out build/signoff/tiara.sim.twotone.$$corner & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; exit $$status
 
 # The benches at crossed corners of process, passives, supply and temperature (too long for CI)
 .PHONY: crossed

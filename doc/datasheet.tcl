@@ -531,7 +531,7 @@ set build $sheet::build
 set spec [file join $build signoff tiara spec]
 set codes_spec [file join $build signoff tiara.sim.codes spec codes]
 # the two-tone records of make twotone, one folder a corner
-set twotone_corners {tt ss_hot}
+set twotone_corners {tt ss_hot ss_cold}
 set twotone_logs {}
 foreach corner $twotone_corners {
     dict set twotone_logs $corner [file join $build signoff tiara.sim.twotone.$corner spec twotone $corner command.log]
@@ -790,7 +790,7 @@ set twotone_cells [sheet::read_text [file join [file dirname [dict get $twotone_
 set twotone_view [expr {[regexp -line {^\* slice, extracted} $twotone_cells] ? "the extracted slice" : "the schematics"}]
 
 set linearity_text [join [list \
-    "IIP3 is taken on the Verilog-A baseband model of the receiver, with −30 dBm tones at LO+20 and LO+30 MHz and the IM3 product at LO+10 MHz. The `model` bench of the $signoff_run also compares the model's gain at 20 MHz IF with the transistors' at each corner. The transistor two-tones at [join $twotone_corners { and }] are the $twotone_run of `make twotone`, run on $twotone_view. The IM3 phase is taken against 2 phase(f1) − phase(f2) of the tones at the I output, 0° for an expansive and 180° for a compressive third order." \
+    "IIP3 is taken on the Verilog-A baseband model of the receiver, with −30 dBm tones at LO+20 and LO+30 MHz and the IM3 product at LO+10 MHz. The `model` bench of the $signoff_run also compares the model's gain at 20 MHz IF with the transistors' at each corner. The transistor two-tones at [join [lrange $twotone_corners 0 end-1] {, }] and [lindex $twotone_corners end] are the $twotone_run of `make twotone`, run on $twotone_view. The IM3 phase is taken against 2 phase(f1) − phase(f2) of the tones at the I output, 0° for an expansive and 180° for a compressive third order." \
     "" \
     [join $lines \n] \
     "" \
