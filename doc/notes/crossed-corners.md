@@ -5,6 +5,11 @@ receiver's benches (`conv`, `noise`, `loop` and `startup`) once at six crossings
 specification's ranges, with the drawn slice extracted as in `signoff/tiara.toml`. The crossings are
 in `crossed/crossed.toml`, outside `signoff/`, so CI does not run them.
 
+The crossings below were not run again after the LO gate bias was changed (`lo-start.md`), the held
+receiver's source resistance was taken from the switching mixer (`switching-side.md`) and the faster
+receiver transients came in (`ci-time.md`). The rows `gate_dc` of the runs below no longer exist; the
+configuration now holds `switch_overdrive` and `code_error` in its place.
+
 | crossing | MOS | passives | supply | temperature |
 |---|---|---|---|---|
 | fs_typ | fs | typical | 1.2 V | 27 °C |
