@@ -42,7 +42,9 @@ foreach ramp @RAMPS@
   alterparam tramp=$ramp
   reset
   let tend = $ramp + 20u
-  tran 10n $&tend
+  * steps up to 50 ns, because the ramps and the settling after them are slow; 10 ns moved the errors by
+  * 0.03 mV and 0.06 % at tt
+  tran 10n $&tend 0 50n
   let from = $ramp + 1u
   let late = time ge from
   let tail = time ge (tend - 1u)
