@@ -21,7 +21,7 @@ Every comparison below is at tt. A change was kept only where gain stayed within
 | settling 50 ns → 25 ns | `conv` deck of commit 4424392 at code 5 with the pilot, 100 ns window, trtol 7, set by hand | 19.8293 dB, −17.2738 dB, 36.768 mW, 90.00°, 0.98577; 7.7 CPU-min | 19.8296 dB, −17.2717 dB, 36.768 mW, 90.00°, 0.98572; 5.3 CPU-min |
 | mixer two-tone run of `model`: 50 ns of settling in place of 150 ns before its 100 ns window | the deck of the `model` bench at ss_hot (tree of commit 89b3bad), set by hand | IM3 ratio 0.56952 at 159.065°; 114 CPU-s | 0.56955 at 159.064°; 71 CPU-s |
 | `startup` at reltol 1e-3, the three ramps as three decks at once | `startup` of commit 01b3256 and a copy of its deck | 2.753 mV, 0.841 %; 12.7 CPU-min | 2.735 mV, 0.829 %; 5.7 CPU-min |
-| `startup` step ceiling 50 ns in place of 10 ns | the three `startup` decks of the first CI run below (commit 402fec8) at tt, set by hand | 2.555 mV, 0.829 %; ramps of 100 ns, 5 µs and 50 µs in 2.5, 2.5 and 11.3 min of that run's wall time | 2.525 mV, 0.771 %; 9.7, 45.6 and 84.8 CPU-s |
+| `startup` step ceiling 50 ns in place of 10 ns | the three `startup` decks of the first CI run below (commit 402fec8) at tt, set by hand | 2.555 mV, 0.829 %; the `startup` job at tt took 11.3 min of that run's wall time | 2.525 mV, 0.771 %; 9.7, 45.6 and 84.8 CPU-s |
 | switching side deck 40 ns (20 ns window) in place of 100 ns, with the former open baseband nodes | mixer deck at tt | 39.239 mV at 0.2 mA; 47.6 CPU-s | 39.179 mV; 21.5 CPU-s |
 | switching side deck with RB on every node: reltol 1e-3, then 30 ns (10 ns window) and a 25 ps ceiling | `noise` decks of commit 1a9da1b at tt, set by hand | 228.56 Ω differential; 30 CPU-s a level | 228.55 Ω, 13 CPU-s; 228.33 Ω, 8 CPU-s |
 | mixer block runs of `model`: 100 ns (50 ns window) in place of 200 ns, 25 ps ceiling, reltol 1e-3 | `model` bench's mixer decks at tt (tree of commit 4424392), set by hand | baseband phasor 2.6522 mV (60 Ω) and 5.2080 mV (240 Ω); 121 CPU-s | 2.6492 mV and 5.2000 mV; 33 CPU-s |
