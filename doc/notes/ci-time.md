@@ -34,5 +34,40 @@ means much; the review measured the same ratio on an idle machine (943 against 5
 left the tone's figures where the former 50 ns window had them (19.539 dB, −17.328 dB, 36.748 mW in the
 CI run of de1b5f1). With 25 ns of settling, `conv`'s transient is 125 ns and the others' 75 ns, against 200 ns before.
 
+The held decks also start every operating point from the node voltages of the held receiver's first
+operating point (`.nodeset`). At ss_cold an operating point of the held receiver took 7.1 CPU-s, most of
+it in gmin stepping, and 1.0 CPU-s from the nodesets (the deck's load time); a loop deck of four AC
+sweeps at tt fell from 16.3 to 4.9 CPU-s, and its loop gains agree within 1e-6. The `noise` bench at
+tt fell from 118 to 51 CPU-s with this change and with its mismatch samples leaving out the RF2 sweep,
+which only the corner runs' rows read.
+
+## CI runs
+
+Each run is `.ci/run` on a clean clone with an empty HOME on this 8-core machine, with nothing else
+running beside it. The `spec` and `faults` times are signoff's own for `signoff/tiara.toml`.
+
+| commit | wall | CPU | spec | faults | what it added |
+|---|---|---|---|---|---|
+| ae488d3 | 5824 s | about 480 min | 3466 s | 2291 s | the run of the review |
+| 402fec8 | 2414 s (40 min) | 258 min | 1784 s | 598 s | the changes of the table above, the pilot, `lo_start` and the new LO gate bias |
+| 64c0ca0 | 1746 s (29 min) | 179 min | 1177 s | 542 s | the held decks' nodesets, and no RF2 sweep in the mismatch samples |
+| b35bb10 | 1619 s (26 min) | 161 min | 1070 s | 522 s | the `startup` step ceiling of 50 ns |
+
+In the run of 64c0ca0 the last rows were the `startup` runs, which took up to 13 minutes at ss_cold, and
+the faults were led by `lnta_source_to_rail`, which runs the `model` bench at two corners at a time.
+The 50 ns step ceiling of `startup` moved its figures at every corner of the run of b35bb10 against
+that of 64c0ca0, always downward, because the coarser steps sample the peak just after 1 µs less finely:
+
+| corner | `cm_error_mv`, 10 ns → 50 ns | `lnta_current_error_pct`, 10 ns → 50 ns |
+|---|---|---|
+| tt | 2.555 → 2.525 | 0.829 → 0.771 |
+| ss_cold | 4.246 → 4.156 | 4.797 → 4.466 |
+| ss_hot | 4.428 → 4.425 | 4.288 → 4.240 |
+| ff_cold | 4.205 → 4.047 | 0.216 → 0.211 |
+
+The largest move, 0.33 points of the LNTA current's 10 % limit at ss_cold, is kept and stated here. The
+ceiling saved little at the cold corners, where `startup` still took 11.8 min (ss_cold) and 8.4 min
+(ff_cold) of the run's wall time; it is still the longest run of the rows, ahead of `conv` at ff_cold (7.2 min).
+
 `make` at typical now starts its six benches in one `signoff sim`, which shares the cores between them,
 and echoes each bench's progress lines while it runs (`benches/typical.tcl`).
