@@ -277,6 +277,17 @@ proc sheet::read_values {path} {
 }
 
 # Return the status column of table.md as a dict keyed by its first column
+# Tell whether signoff/pending lists a row of the receiver's configuration
+proc sheet::pending {name} {
+    variable root
+    foreach line [split [read_text [file join $root signoff pending]] \n] {
+        if {[lindex [regexp -all -inline {\S+} $line] 0] eq "tiara:spec:$name"} {
+            return 1
+        }
+    }
+    return 0
+}
+
 proc sheet::read_status {path} {
     set status {}
     foreach line [lrange [split [string trim [read_text $path]] \n] 2 end] {
@@ -318,6 +329,12 @@ proc sheet::spec_table {rows corners typical spec values status} {
         set name [dict get $row name]
         lassign [split [dict get $row figure] .] bench quantity
         if {![dict exists $values $name]} {
+            # a row of a part not built yet is listed with signoff's status, and nothing else is
+            set key [field $row about $name]
+            if {[dict exists $status $key] && [dict get $status $key] eq "not measured" && [pending $name]} {
+                lappend lines "| `$name` [short_about $row] | [limit_text $row] | [join [lrepeat [llength $names] —] { | }] | — | `$bench` | not built yet (`signoff/pending`) |"
+                continue
+            }
             fail "[shown_path [file join $spec values.csv]] holds no value of row $name"
         }
         set entries [dict get $values $name]

@@ -1,4 +1,4 @@
-<!-- Written by make datasheet (doc/datasheet.tcl) at commit de1b5f1 from the signoff run of commit de1b5f1 in build/signoff/tiara, the slice signoff run in build/signoff/slice, the codes run in build/signoff/tiara.sim.codes, the two-tone record in build/signoff/tiara.sim.twotone and the crossed corners of make crossed on commit 8e6c0d8. Edit doc/datasheet.md.in, not this file. -->
+<!-- Written by make datasheet (doc/datasheet.tcl) at commit b35bb100075a from the signoff run of commit b35bb100075a in build/signoff/tiara, the slice signoff run in build/signoff/slice, the codes run in build/signoff/tiara.sim.codes, the two-tone record in build/signoff/tiara.sim.twotone.tt and build/signoff/tiara.sim.twotone.ss_hot and build/signoff/tiara.sim.twotone.ss_cold, and the crossed corners of make crossed on commit 8e6c0d8. Edit doc/datasheet.md.in, not this file. -->
 # tiara-null quadrature receiver front end
 
 tiara-null is a quadrature mixer-first receiver front end for sub-2 GHz radios, built on IHP SG13G2
@@ -78,18 +78,18 @@ code that suits the corner of the part. The testbenches find it as a start-up tr
 RB noise at the combined output: codes 1, 5, 9 and 13 first, then two codes and one code either side of
 the best. The specified noise, gain and stability figures are taken at the code found in this way.
 
-At tt, RF2 is 647 Ω at code 0 and 403 Ω at code 15. Every step between adjacent codes lies between 2.52 % and 3.95 % at every corner, as the `noise` bench of the signoff run of commit de1b5f1 read RF2 in place.
+At tt, RF2 is 647 Ω at code 0 and 403 Ω at code 15. Every step between adjacent codes lies between 2.52 % and 3.95 % at every corner, as the `noise` bench of the signoff run of commit b35bb100075a read RF2 in place.
 
-The table gives the code of least RB noise at each corner from the codes run, in which the `codes` bench runs all 16 codes, and beside it the code that the search of the `noise` bench found in the signoff run of commit de1b5f1. The fifth column is the cancellation that remains if the part is left at tt's code.
+The table gives the code of least RB noise at each corner from the codes run, in which the `codes` bench runs all 16 codes, and beside it the code that the search of the `noise` bench found in the signoff run of commit b35bb100075a. The fifth column is the cancellation that remains if the part is left at tt's code.
 
-| corner | code found by the search (`noise`) | code of least RB noise (`codes`) | RB cancellation at that code | RB cancellation at code 7 (tt's code) | DSB NF at that code |
+| corner | code found by the search (`noise`) | code of least RB noise (`codes`) | RB cancellation at that code | RB cancellation at code 5 (tt's code) | DSB NF at that code |
 |---|---|---|---|---|---|
-| tt | 7 | 7 | 46.2 dB | 46.2 dB | 4.44 dB |
-| ss_hot | 5 | 5 | 38.6 dB | 29.5 dB | 5.29 dB |
-| ss_cold | 5 | 5 | 40.9 dB | 28.9 dB | 4.05 dB |
-| ff_cold | 10 | 10 | 45.1 dB | 25.9 dB | 3.70 dB |
+| tt | 5 | 5 | 45.5 dB | 45.5 dB | 4.19 dB |
+| ss_hot | 5 | 5 | 37.7 dB | 37.7 dB | 5.32 dB |
+| ss_cold | 6 | 6 | 39.5 dB | 36.3 dB | 4.14 dB |
+| ff_cold | 7 | 7 | 45.6 dB | 30.9 dB | 3.36 dB |
 
-At tt, the RB cancellation ranges from 17.1 dB to 46.2 dB over the 16 codes, while the DSB noise figure moves only between 4.42 dB and 4.68 dB, because the other sources of noise then dominate (codes run).
+At tt, the RB cancellation ranges from 17.7 dB to 45.5 dB over the 16 codes, while the DSB noise figure moves only between 4.17 dB and 4.34 dB, because the other sources of noise then dominate (codes run).
 
 ![RB noise and noise figure against the trim code](datasheet_codes.png)
 
@@ -106,55 +106,72 @@ The crossings of process, passives, supply and temperature inside the specificat
 
 ## Electrical characteristics
 
-The figures below come from the signoff run of commit de1b5f1, and each bench's run is in `build/signoff/tiara/spec/<bench>/<corner>/`. A value in italics was printed by the row's bench at a corner outside the row's own corners and is given for information only. The view names what was simulated. The extracted slice is the drawn I slice with its wiring capacitance, used for both channels, beside the schematics of the mixer, the LO drivers and `bias`. The status is signoff's own, in which "on the schematic" means that some cells of the bench have no layout yet.
+The figures below come from the signoff run of commit b35bb100075a, and each bench's run is in `build/signoff/tiara/spec/<bench>/<corner>/`. A value in italics was printed by the row's bench at a corner outside the row's own corners and is given for information only. The view names what was simulated. The extracted slice is the drawn I slice with its wiring capacitance, used for both channels, beside the schematics of the mixer, the LO drivers and `bias`. The status is signoff's own, in which "on the schematic" means that some cells of the bench have no layout yet.
 
 ### Specification
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | view | bench | status |
 |---|---|---|---|---|---|---|---|---|
-| `function_tt` conversion gain at typical | 17 to 23 dB | 19.54 | _18.96_ | _18.93_ | _19.42_ | extracted slice | `conv` | met on the schematic |
-| `conv_gain` voltage conversion gain | 17 to 23 dB | 19.54 | 18.96 | 18.93 | 19.42 | extracted slice | `conv` | met on the schematic |
-| `s11` S11 at LO+20 MHz from a 100 ohm differential source | ≤ −10 dB | −17.33 | −15.00 | −14.80 | −16.17 | extracted slice | `conv` | met on the schematic |
-| `power` supply power including the LO drivers | ≤ 40 mW | 36.75 | _23.30_ | _16.09_ | _62.86_ | extracted slice | `conv` | met on the schematic |
-| `nf_dsb` DSB noise figure at a 10 MHz IF | ≤ 6 dB | 4.44 | 5.29 | 4.05 | 3.70 | extracted slice | `noise` | met on the schematic |
-| `rb_cancel` RB noise at the combined output below its level at the main output alone | ≥ 12 dB | 46.23 | 38.64 | 40.87 | 45.07 | extracted slice | `noise` | met on the schematic |
-| `rb_cancel_mismatch` RB noise cancellation in every sample of the fixed-seed mismatch run | ≥ 12 dB | 41.20 (worst of 20 samples) | — | — | — | extracted slice | `noise` | met on the schematic |
-| `pm_main` phase margin of every main TIA loop | ≥ 50° | 125.5 | 90.6 | 90.7 | 88.1 | extracted slice | `loop` | met on the schematic |
-| `pm_aux` phase margin of every auxiliary TIA loop at every trim code | ≥ 50° | 66.4 | 71.5 | 63.8 | 65.0 | extracted slice | `loop` | met on the schematic |
-| `pm_cm` phase margin of every bias and common-mode feedback loop | ≥ 50° | 87.5 | 89.8 | 88.2 | 84.9 | extracted slice | `loop` | met on the schematic |
-| `cm_settle` output common mode 1 us after the supply ramp | ≤ 50 mV | 2.75 | 5.25 | 4.98 | 4.26 | extracted slice | `startup` | met on the schematic |
-| `iip3` in-band IIP3 | ≥ −3 dBm | 13.4 | 11.3 | 11.9 | 16.9 | model | `model` | met on the schematic |
-| `model_gain_error` model conversion gain against the transistors | ≤ 0.5 dB | 0.01 | 0.02 | 0.01 | 0.02 | model | `model` | met on the schematic |
-| `iip3_wide` lowest in-band IIP3 across a 1 to 20 MHz IF | ≥ 3 dBm (stretch) | 10.9 | 9.1 | 9.4 | 14.7 | model | `model` | met on the schematic (stretch) |
-| `gain_2ghz` conversion gain at a 2 GHz LO against its 1 GHz value | ≤ 2 dB (stretch) | 0.53 | — | — | — | extracted slice | `conv2g` | met on the schematic (stretch) |
+| `function_tt` conversion gain at typical | 17 to 23 dB | 19.81 | _18.96_ | _18.76_ | _19.79_ | extracted slice | `conv` | met on the schematic |
+| `conv_gain` voltage conversion gain | 17 to 23 dB | 19.81 | 18.96 | 18.76 | 19.79 | extracted slice | `conv` | met on the schematic |
+| `s11` S11 at LO+20 MHz from a 100 ohm differential source | ≤ −10 dB | −17.29 | −15.25 | −14.95 | −16.04 | extracted slice | `conv` | met on the schematic |
+| `power` supply power including the LO drivers | ≤ 40 mW | 36.80 | _23.25_ | _16.04_ | _62.87_ | extracted slice | `conv` | met on the schematic |
+| `nf_dsb` DSB noise figure at a 10 MHz IF | ≤ 6 dB | 4.19 | 5.32 | 4.14 | 3.36 | extracted slice | `noise` | met on the schematic |
+| `rb_cancel` RB noise at the combined output below its level at the main output alone | ≥ 12 dB | 45.55 | 37.72 | 39.51 | 45.64 | extracted slice | `noise` | met on the schematic |
+| `rb_cancel_mismatch` RB noise cancellation in every sample of the fixed-seed mismatch run | ≥ 12 dB | 41.42 (worst of 20 samples) | — | — | — | extracted slice | `noise` | met on the schematic |
+| `pm_main` phase margin of every main TIA loop | ≥ 50° | 125.5 | 90.7 | 92.0 | 88.3 | extracted slice | `loop` | met on the schematic |
+| `pm_aux` phase margin of every auxiliary TIA loop at every trim code | ≥ 50° | 66.4 | 71.5 | 63.8 | 64.9 | extracted slice | `loop` | met on the schematic |
+| `pm_cm` phase margin of every bias and common-mode feedback loop | ≥ 50° | 87.0 | 89.8 | 88.4 | 84.0 | extracted slice | `loop` | met on the schematic |
+| `cm_settle` output common mode 1 us after the supply ramp | ≤ 50 mV | 2.52 | 4.42 | 4.16 | 4.05 | extracted slice | `startup` | met on the schematic |
+| `iip3` in-band IIP3 | ≥ −3 dBm | 11.3 | 9.8 | 6.5 | 13.6 | model | `model` | met on the schematic |
+| `model_gain_error` model conversion gain against the transistors | ≤ 0.5 dB | 0.00 | 0.05 | 0.03 | 0.00 | model | `model` | met on the schematic |
+| `iip3_wide` lowest in-band IIP3 across a 1 to 20 MHz IF | ≥ 3 dBm (stretch) | 10.5 | 9.7 | 5.9 | 13.2 | model | `model` | met on the schematic (stretch) |
+| `gain_2ghz` conversion gain at a 2 GHz LO against its 1 GHz value | ≤ 2 dB (stretch) | 0.47 | — | — | — | extracted slice | `conv2g` | met on the schematic (stretch) |
+| `logic_failures` failed checks of the self-checking bench of the start-up trim search around a behavioural model of the residual | ≤ 0 checks | — | — | — | — | — | `logic` | not built yet (`signoff/pending`) |
+| `logic_reset` outputs of the start-up trim search that are unknown after reset | ≤ 0 outputs | — | — | — | — | — | `logic` | not built yet (`signoff/pending`) |
+| `flow_violations` routing violations of the start-up trim search after the kit's stock OpenROAD flow | ≤ 0 violations | — | — | — | — | — | `flow` | not built yet (`signoff/pending`) |
+| `flow_setup_slow` worst setup slack of the routed start-up trim search at the slow corner with a 5 % derate | ≥ 0 ns | — | — | — | — | — | `flow` | not built yet (`signoff/pending`) |
+| `flow_setup_fast` worst setup slack of the routed start-up trim search at the fast corner with a 5 % derate | ≥ 0 ns | — | — | — | — | — | `flow` | not built yet (`signoff/pending`) |
+| `flow_hold_slow` worst hold slack of the routed start-up trim search at the slow corner with a 5 % derate | ≥ 0 ns | — | — | — | — | — | `flow` | not built yet (`signoff/pending`) |
+| `flow_hold_fast` worst hold slack of the routed start-up trim search at the fast corner with a 5 % derate | ≥ 0 ns | — | — | — | — | — | `flow` | not built yet (`signoff/pending`) |
+| `trim_code_error` code set by the start-up trim against the code of the noise search in the same run | ≤ 1 | — | — | — | — | — | `trim` | not built yet (`signoff/pending`) |
+| `trim_code_error_mismatch` code set by the start-up trim against the code of the noise search | ≤ 1 | — | — | — | — | — | `trim` | not built yet (`signoff/pending`) |
+| `trim_cancel` RB noise cancellation at the code set by the start-up trim | ≥ 12 dB | — | — | — | — | — | `trim` | not built yet (`signoff/pending`) |
 
 ### Further checks of the design
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | view | bench | status |
 |---|---|---|---|---|---|---|---|---|
-| `conv_gain_q` voltage conversion gain to the combined Q output | 17 to 23 dB | 19.56 | 18.98 | 18.95 | 19.44 | extracted slice | `conv` | met on the schematic |
+| `conv_gain_q` voltage conversion gain to the combined Q output | 17 to 23 dB | 19.83 | 18.99 | 18.79 | 19.81 | extracted slice | `conv` | met on the schematic |
 | `iq_phase` phase of the Q output against the I output at 20 MHz IF for a tone above the LO | 85 to 95° | 90.0 | 90.0 | 90.0 | 90.0 | extracted slice | `conv` | met on the schematic |
-| `gate_dc` largest distance of an LO gate's mean from VG over the conv window | ≤ 10 mV | 0.02 | 0.06 | 0.09 | 0.10 | extracted slice | `conv` | met on the schematic |
+| `switch_overdrive` on-level overdrive of the I switches in the conv window: the gates' mean high level less the baseband nodes' level and the held switch's threshold | ≥ 0.25 V | 0.59 | 0.45 | 0.42 | 0.73 | extracted slice | `conv` | met on the schematic |
+| `code_error` null of the switching receiver against the held receiver's | ≤ 1 | 0 | 0 | 0 | 0 | extracted slice | `conv` | met on the schematic |
+| `lo_start_vgs` largest gate-source voltage of any mixer switch with the LO started from rest and no initial conditions | ≤ 1.65 V | 1.18 | 1.08 | 1.09 | 1.28 | extracted slice | `lo_start` | met on the schematic |
+| `lo_start_vgd` largest gate-drain voltage of any mixer switch with the LO started from rest and no initial conditions | ≤ 1.65 V | 1.18 | 1.08 | 1.09 | 1.28 | extracted slice | `lo_start` | met on the schematic |
 | `rf2_step_min` smallest RF2 step between adjacent codes in the direction of the trim | ≥ 1 % | 2.54 | 2.52 | 2.53 | 2.55 | extracted slice | `noise` | met on the schematic |
 | `rf2_step_max` largest RF2 step between adjacent codes | ≤ 5 % | 3.92 | 3.87 | 3.89 | 3.95 | extracted slice | `noise` | met on the schematic |
-| `inband_margin` least 180 + phase of every TIA loop wherever its loop gain exceeds one | ≥ 30° | 64.0 | 37.8 | 38.4 | 60.8 | extracted slice | `loop` | met on the schematic |
-| `trim_code` RF2 code found by the trim search | 1 to 14 | 7 | 5 | 5 | 10 | extracted slice | `noise` | met on the schematic |
-| `lnta_start` LNTA supply current 1 us after each supply ramp against its final value | ≤ 10 % | 0.84 | 4.28 | 4.78 | 0.21 | extracted slice | `startup` | met on the schematic |
+| `inband_margin` least distance of the phase from -180 deg of every TIA loop wherever its loop gain exceeds one | ≥ 30° | 64.0 | 38.1 | 40.7 | 60.8 | extracted slice | `loop` | met on the schematic |
+| `trim_code` RF2 code found by the trim search | 1 to 14 | 5 | 5 | 6 | 7 | extracted slice | `noise` | met on the schematic |
+| `lnta_start` LNTA supply current 1 us after each supply ramp against its final value | ≤ 10 % | 0.77 | 4.24 | 4.47 | 0.21 | extracted slice | `startup` | met on the schematic |
 
 Noise figures are `.noise` estimates of the clocked receiver with the switches of phase 0 held on. The four-path folding is applied as the factor 1 + 1/4.3 (1.233), and the 200 Ω reference source makes its noise at 290 K at every corner. The noise figure and the RB cancellation are taken at a 10 MHz IF.
 
+Power is specified at tt alone. The op-amps' inverters sit at their trip points, so their current follows VDD − VTN − |VTP| of the corner, and the supply power of the receiver, LO drivers included, is largest at ff_cold: 62.9 mW in the `conv` run of the signoff run of commit b35bb100075a. The table of rows gives it at every corner. Current control of the op-amps is not part of this design.
+
+The mixer switches' thin oxide is rated at VGS ≤ 1.65 V at 125 °C (SG13G2 process specification, section 2.1). With the LO started from rest and no initial conditions (`lo_start`), the largest VGS of any switch is 1.277 V (ff_cold) and the largest VGD 1.277 V (ff_cold), because the gate bias sets each gate's low level from the first LO pulse on.
+
 ## Linearity
 
-IIP3 is taken on the Verilog-A baseband model of the receiver, with −30 dBm tones at LO+20 and LO+30 MHz and the IM3 product at LO+10 MHz. The `model` bench of the signoff run of commit de1b5f1 also compares the model's gain at 20 MHz IF with the transistors' at each corner. The transistor two-tone at tt is the two-tone record of `make twotone`, run on the extracted slice.
+IIP3 is taken on the Verilog-A baseband model of the receiver, with −30 dBm tones at LO+20 and LO+30 MHz and the IM3 product at LO+10 MHz. The `model` bench of the signoff run of commit b35bb100075a also compares the model's gain at 20 MHz IF with the transistors' at each corner. The transistor two-tones at tt, ss_hot and ss_cold are the two-tone record of `make twotone`, run on the extracted slice. The IM3 phase is taken against 2 phase(f1) − phase(f2) of the tones at the I output, 0° for an expansive and 180° for a compressive third order.
 
-| corner | IIP3, IM3 at 10 MHz (model) | least IIP3 over 1 to 20 MHz (model) | gain, model / transistors | code | two-tone IIP3 (transistors) |
-|---|---|---|---|---|---|
-| tt | 13.4 dBm | 10.9 dBm | 19.53 / 19.54 dB (error 0.01 dB) | 7 | 11.6 dBm at code 7 |
-| ss_hot | 11.3 dBm | 9.1 dBm | 18.94 / 18.96 dB (error 0.02 dB) | 5 | — |
-| ss_cold | 11.9 dBm | 9.4 dBm | 18.92 / 18.93 dB (error 0.01 dB) | 5 | — |
-| ff_cold | 16.9 dBm | 14.7 dBm | 19.40 / 19.42 dB (error 0.02 dB) | 10 | — |
+| corner | IIP3, IM3 at 10 MHz (model) | IM3 phase (model) | least IIP3 over 1 to 20 MHz (model) | gain, model / transistors | code | two-tone IIP3 and IM3 phase (transistors) |
+|---|---|---|---|---|---|---|
+| tt | 11.3 dBm | −128° | 10.5 dBm | 19.81 / 19.81 dB (error 0.00 dB) | 5 | 11.9 dBm, −127° at code 5 |
+| ss_hot | 9.8 dBm | 178° | 9.7 dBm | 18.91 / 18.96 dB (error 0.05 dB) | 5 | 9.1 dBm, 168° at code 5 |
+| ss_cold | 6.5 dBm | 132° | 5.9 dBm | 18.74 / 18.76 dB (error 0.03 dB) | 6 | 6.7 dBm, 136° at code 6 |
+| ff_cold | 13.6 dBm | −134° | 13.2 dBm | 19.78 / 19.79 dB (error 0.00 dB) | 7 | — |
 
-The curves below are the model's at each corner (signoff run of commit de1b5f1). In the IIP3 plot, each point is the IIP3 of a tone pair whose IM3 product falls at the frequency given. The line joins the pairs of the in-band sweep, whose tones are 1 MHz apart, and the lone points are pairs whose tones are 10 MHz apart.
+The curves below are the model's at each corner (signoff run of commit b35bb100075a). In the IIP3 plot, each point is the IIP3 of a tone pair whose IM3 product falls at the frequency given. The line joins the pairs of the in-band sweep, whose tones are 1 MHz apart, and the lone points are pairs whose tones are 10 MHz apart.
 
 ![Conversion gain against IF](datasheet_gain_if.png)
 
@@ -169,9 +186,9 @@ Only the I slice is drawn. Its area is the figure `slice.area_um2` of the slice 
 | I slice, drawn | 146,336 | bounding box of the drawn layout (`slice.area_um2`) |
 | Q slice, the same cell | 146,336 | as the I slice |
 | mixer, estimated | 62,987 | 26,723 µm² of devices × 2.36 |
-| LO drivers, estimated | 19,379 | 8,222 µm² of devices × 2.36 |
-| bias, estimated | 12,734 | 5,403 µm² of devices × 2.36 |
-| receiver, estimated | 387,772 | sum of the above |
+| LO drivers, estimated | 25,015 | 10,613 µm² of devices × 2.36 |
+| bias, estimated | 14,006 | 5,942 µm² of devices × 2.36 |
+| receiver, estimated | 394,680 | sum of the above |
 
 ![Drawn I slice](slice_layout.png)
 
@@ -180,14 +197,22 @@ couplings, CF1 and CF2) are placed at the outer edges, and the combiner on the a
 
 ## Runs
 
-Every figure above names the run that made it. The signoff runs are named by the commit that was checked
-out when `make datasheet` wrote this file, so you should run `make datasheet` right after `make test` on
-the same checkout.
+Every figure above names the run that made it, and the table gives the commit of each run. `make test`,
+`make datasheet` and `make twotone` record the commit and the state of the tree before their runs start,
+beside the run folders in `build/signoff/`. The generator refuses a run of another commit than the one
+checked out, a run made from a tree with uncommitted changes to tracked files, and a `codes` or two-tone
+run that started before the tiara sign-off report was written. Such a run may have shared the cores
+with the sign-off, and a run of another tree does not describe the checked-out design. You should therefore run `make test`, then `make twotone` and
+`make datasheet`, on one clean checkout. `DATASHEET_ALLOW_DIRTY=1` accepts a dirty tree, and the table
+then marks the runs made from it. The crossed corners are recorded in their note with the commit of
+their run.
 
-| run | what it is | folder | written | verdict |
-|---|---|---|---|---|
-| signoff run of commit de1b5f1 | `signoff run signoff/tiara.toml` (`make test`) | `build/signoff/tiara` | 2026-12-20 16:32 UTC | SIGNOFF PASS |
-| slice signoff run | `signoff run signoff/slice.toml` (`make test`) | `build/signoff/slice` | 2026-12-20 15:02 UTC | SIGNOFF PASS |
-| codes run | `signoff sim signoff/tiara.toml codes` (`make datasheet`) | `build/signoff/tiara.sim.codes` | 2026-12-20 15:54 UTC | not a sign-off |
-| two-tone record | `signoff sim signoff/tiara.toml twotone --corner tt` (`make twotone`) | `build/signoff/tiara.sim.twotone` | 2026-12-20 15:56 UTC | not a sign-off |
-| crossed corners | `make crossed` on commit 8e6c0d8, recorded in `doc/notes/crossed-corners.md` | | | |
+| run | what it is | commit | folder | started | written | verdict |
+|---|---|---|---|---|---|---|
+| signoff run of commit b35bb100075a | `signoff run signoff/tiara.toml` (`make test`) | b35bb100075a | `build/signoff/tiara` | 2026-12-21 00:46 UTC | 2026-12-21 01:12 UTC | SIGNOFF OPEN |
+| slice signoff run | `signoff run signoff/slice.toml` (`make test`) | b35bb100075a | `build/signoff/slice` | 2026-12-21 00:46 UTC | 2026-12-21 00:47 UTC | SIGNOFF PASS |
+| codes run | `signoff sim signoff/tiara.toml codes` (`make datasheet`) | b35bb100075a | `build/signoff/tiara.sim.codes` | 2026-12-21 01:13 UTC | 2026-12-21 01:14 UTC | not a sign-off |
+| two-tone record at tt | `signoff sim signoff/tiara.toml twotone --corner tt` (`make twotone`) | b35bb100075a | `build/signoff/tiara.sim.twotone.tt` | 2026-12-21 01:13 UTC | 2026-12-21 01:37 UTC | not a sign-off |
+| two-tone record at ss_hot | `signoff sim signoff/tiara.toml twotone --corner ss_hot` (`make twotone`) | b35bb100075a | `build/signoff/tiara.sim.twotone.ss_hot` | 2026-12-21 01:13 UTC | 2026-12-21 01:31 UTC | not a sign-off |
+| two-tone record at ss_cold | `signoff sim signoff/tiara.toml twotone --corner ss_cold` (`make twotone`) | b35bb100075a | `build/signoff/tiara.sim.twotone.ss_cold` | 2026-12-21 01:13 UTC | 2026-12-21 01:34 UTC | not a sign-off |
+| crossed corners | `make crossed`, recorded in `doc/notes/crossed-corners.md` | 8e6c0d8 | | | | |

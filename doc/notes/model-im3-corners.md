@@ -81,3 +81,19 @@ two-tone.
 The planted fault `lnta_source_to_rail` still fails the `iip3` row. The same scratch copy of the `model`
 bench on the tree of 122daf1 with the patch applied gave −19.12 dBm at tt (code 15, `gain_error_db`
 0.023 dB), as before the change.
+
+## On the receiver of b35bb10
+
+The LO gate bias, the held receiver's source resistance and the faster receiver transients changed the
+circuit and the codes after the runs above (`lo-start.md`, `switching-side.md`, `ci-time.md`). The CI run
+of b35bb10 gave the model below, and `make twotone` on the same clean clone after that run gave the
+transistors. The two-tone keeps its recorded settings (150 ns of settling, 5 ps steps, reltol 1e-4).
+
+| corner | model: IIP3, IM3 phase | transistors: IIP3, IM3 phase | apart |
+|---|---|---|---|
+| tt (code 5) | +11.33 dBm, −127.8° | +11.89 dBm, −127.2° | 0.56 dB, 0.6° |
+| ss_hot (code 5) | +9.77 dBm, 177.5° | +9.06 dBm, 168.1° | 0.71 dB, 9.4° |
+| ss_cold (code 6) | +6.50 dBm, 131.9° | +6.66 dBm, 135.9° | 0.16 dB, 4.0° |
+
+The model's lowest IIP3 is now at ss_cold, so `make twotone` records that corner too. ff_cold has no
+transistor two-tone.
