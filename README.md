@@ -40,8 +40,9 @@ estimated wire loads. The IIP3 rows are taken on the Verilog-A baseband model, w
 signoff/tiara.toml` gives SIGNOFF OPEN: every row below is met, and the open items are the rows of the
 start-up trim, which is not built yet and stands in `signoff/pending`. The datasheet, `doc/datasheet.md`,
 gives every row at every corner from the same run. It was written from the runs of b35bb10 (`make test`,
-then `make twotone` and `make datasheet` on the same clean clone) by the generator of the next commit,
-which lists the rows of parts not built yet, with `DATASHEET_ALLOW_DIRTY=1`.
+then `make twotone` and `make datasheet` on the same clean clone) by the `doc/datasheet.tcl` committed
+with it, which differs from b35bb10's in listing the rows of parts not built yet, so it ran with
+`DATASHEET_ALLOW_DIRTY=1`.
 
 | row | limit | worst | at | bench | view | status |
 |---|---|---|---|---|---|---|
