@@ -171,11 +171,7 @@ proc blocks::mixer_deck {load vg vcm} {
     variable mixer_window
     set emf [expr {sqrt(8.0 * 100.0 * 1e-7)}]
     set lines [list "mixer with $load ohm baseband loads" [bench::preamble]]
-    lappend lines \
-        "xmix rfp rfn g0 g1 g2 g3 bbip bbin bbqp bbqn 0 mixer" \
-        "xlo lo0 lo1 lo2 lo3 g0 g1 g2 g3 vgate vdd 0 lo_driver" \
-        "vdd vdd 0 dc $bench::vdd" \
-        "vgate vgate 0 dc $vg" \
+    lappend lines {*}[held::switching_mixer $vg {bbip bbin bbqp bbqn}] \
         "vcm cm 0 dc $vcm" \
         "vrf rfa rf1 dc 0 sin(0 $emf [expr {$lo_freq + $if_freq}])" \
         "rsp rf1 rfs 50" "vsense rfs rfp dc 0" "rsn rfa rfn 50"

@@ -35,7 +35,7 @@ proc conv_deck {name lo_freq code vg ifs {pilot 0}} {
     lappend lines "xrx rfp rfn lo0 lo1 lo2 lo3 outip outin outqp outqn d0 d1 d2 d3 vdd 0 $top"
     lappend lines "vdd vdd 0 dc $vdd" [bench::code_sources $code]
 
-    # four 25 % LO phases, gates started at their switching average
+    # four 25 % LO phases, gates started at their low level VG
     lappend lines {*}[held::lo_lines [expr {1.0 / $lo_freq}] xrx.g $vg]
 
     # floating 100 ohm source, one sine a tone in series
@@ -119,7 +119,6 @@ proc conv_figures {lo_freq waves} {
     set iin [meas::dft_bin $times $wave(iin) $rf_freq $t0 $t1]
     set outi [meas::dft_bin $times $wave(outi) $if_freq $t0 $t1]
     set outq [meas::dft_bin $times $wave(outq) $if_freq $t0 $t1]
-
 
     dict set figures gain_db [meas::db20 [expr {[meas::mag $outi] / [meas::mag $vin]}]]
     dict set figures gain_q_db [meas::db20 [expr {[meas::mag $outq] / [meas::mag $vin]}]]

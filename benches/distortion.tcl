@@ -28,11 +28,7 @@ proc distortion::mixer_deck {vg vcm} {
     lassign $tones f1 f2
     set emf [emf]
     set lines [list "mixer two-tone with $load ohm baseband loads" [bench::preamble]]
-    lappend lines \
-        "xmix rfp rfn g0 g1 g2 g3 bbip bbin bbqp bbqn 0 mixer" \
-        "xlo lo0 lo1 lo2 lo3 g0 g1 g2 g3 vgate vdd 0 lo_driver" \
-        "vdd vdd 0 dc $bench::vdd" \
-        "vgate vgate 0 dc $vg" \
+    lappend lines {*}[held::switching_mixer $vg {bbip bbin bbqp bbqn}] \
         "vcm cm 0 dc $vcm" \
         "vrf1 rfa rfb dc 0 sin(0 $emf [expr {$lo_freq + $f1}])" \
         "vrf2 rfb rf1 dc 0 sin(0 $emf [expr {$lo_freq + $f2}])" \

@@ -17,7 +17,7 @@ namespace eval held {
 }
 
 # Return the deck of rx_core with G0 held on and G1 to G3 held off
-#   rsw: the extra switch resistance per side of the floating 200 ohm reference
+#   rsw: the series resistance added per side of the floating 200 ohm reference
 proc held::deck {title code rsw body {core rx_core} {extra {}}} {
     variable coupling
     variable nodesets
@@ -38,7 +38,7 @@ proc held::deck {title code rsw body {core rx_core} {extra {}}} {
         "rg1 g1h g1 1k noisy=0" \
         "rg2 g2h g2 1k noisy=0" \
         "rg3 g3h g3 1k noisy=0" \
-        "* floating 4RS reference at 290 K with one extra RSW per side" \
+        "* floating 4RS reference at 290 K with the added series resistance per side" \
         "rswp rfp sp $rsw" \
         [meas::reference_resistor rsrc sp sq $held::reference_ohm [bench::env SIGNOFF_TEMP]] \
         "vin sq sr dc 0 ac 1" \
@@ -250,17 +250,22 @@ proc held::lo_lines {period prefix vg} {
     return $lines
 }
 
+# Return the deck lines of the mixer on the given baseband nodes, switched by lo_driver from a VG source
+proc held::switching_mixer {vg baseband} {
+    return [list \
+        "xmix rfp rfn g0 g1 g2 g3 [join $baseband] 0 mixer" \
+        "xlo lo0 lo1 lo2 lo3 g0 g1 g2 g3 vgate vdd 0 lo_driver" \
+        "vdd vdd 0 dc $bench::vdd" \
+        "vgate vgate 0 dc $vg"]
+}
+
 # Return the deck of a switching quad at 1 GHz with its floating 100 ohm source and a differential DC
 # current into its I baseband nodes, printing the mean differential voltage and current at the mixer
 #   Each baseband node ends in a copy of RB at VCM, as the main TIA's virtual ground holds it in the
 #   receiver: the quads share the RF nodes, so one side's resistance depends on how every node ends.
 proc held::switching_deck {vg vcm current} {
     set lines [list "switching mixer baseband side at [format %g $current] A" [bench::preamble]]
-    lappend lines \
-        "xmix rfp rfn g0 g1 g2 g3 bbip_m bbin_m bbqp bbqn 0 mixer" \
-        "xlo lo0 lo1 lo2 lo3 g0 g1 g2 g3 vgate vdd 0 lo_driver" \
-        "vdd vdd 0 dc $bench::vdd" \
-        "vgate vgate 0 dc $vg" \
+    lappend lines {*}[switching_mixer $vg {bbip_m bbin_m bbqp bbqn}] \
         "rsrc rfp rfn 100" \
         "vsensep bbip bbip_m dc 0" \
         "vsensen bbin bbin_m dc 0" \
@@ -268,8 +273,9 @@ proc held::switching_deck {vg vcm current} {
         "ibp 0 bbip dc $current" \
         "ibn bbin 0 dc $current" \
         {*}[lo_lines 1e-9 g $vg]
+    set rb [rb_model]
     foreach node {bbip bbin bbqp bbqn} {
-        lappend lines "xrb$node $node cm 0 [rb_model]"
+        lappend lines "xrb$node $node cm 0 $rb"
     }
     lappend lines \
         ".options method=gear reltol=1e-3" ".control" "set num_threads=1" \
