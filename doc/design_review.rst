@@ -512,3 +512,55 @@ design pass and V2 left the trim two codes from the switching circuit's null.
        (``doc/notes/model-im3-corners.md``)
      - ``make twotone`` at tt and ss_hot beside the ``model`` bench; tcltest ``model-13`` and
        ``distortion-1`` to ``distortion-6``
+
+Review of the start-up trim plan
+--------------------------------
+
+A reviewer with only the specification and the changed plan worked its cases by hand. T1 and T2 bear on
+the start-up trim, which is not built yet; their covering rows stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 15 25 15
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - A pilot of 2.7 kΩ rppd driven from low-impedance drivers loads the baseband node by 4.4 %, so the
+       null the trim finds lies 1.2 to 1.7 steps from the operating one: code error 2 at every corner.
+     - Breaks the trim row
+     - Matched high-impedance current sources, at least 12 kΩ at 10 MHz, open when idle
+     - ``trim_code_error`` at every corner (pending: the trim is not built yet)
+   * - T2
+     - The comparator's dead zone leaves out the TIA and LNTA offsets (about 3.5 mV σ at the combined
+       output against 5.4 mV of residual a step); with a tie clearing the bit, tt lands 1.87 steps from
+       the null in about 23 % of parts.
+     - Breaks the trim row under mismatch
+     - Correlated double sampling of consecutive pilot halves, a tie keeps the bit, comparator offset
+       under half a step at 3σ
+     - ``logic_failures`` (tie rule) and ``trim_code_error_mismatch`` (pending: not built yet)
+   * - T3
+     - A 10 MHz pilot is half a period of the 50 ns ``conv`` window, so the tone leaks 0.42 to 0.85 of
+       its amplitude into the pilot's bin and the pilot into the S11 bin. A first cut here with the pilot
+       inside a 50 ns window moved the gain by 0.7 dB; a 40 MHz pilot in that window was coherent, but
+       its null lay far outside the code range.
+     - Breaks the code check and S11
+     - The ``conv`` transient with the pilot reads a 100 ns window, one period of the 10 MHz pilot and
+       two of the tone; with it the tone's figures stayed within a rounding of the former run
+     - ``conv`` figures before and after (``doc/notes/switching-side.md``, ``doc/notes/ci-time.md``);
+       row ``code_error``
+   * - T4
+     - New benches on top of a 91-minute CI would take it past its 120-minute limit.
+     - CI past its limit
+     - Faster receiver transients, operating points from nodesets, short ``lo_start``; ``.ci/run``
+       prints its wall and CPU time
+     - ``.ci/run``: 1619 s and 161 CPU-minutes at commit b35bb10 (``doc/notes/ci-time.md``)
+   * - T5
+     - ``lo_start`` without the TIAs leaves the baseband nodes near 0 V and reads a false 2.15 V of
+       gate voltage.
+     - False failure
+     - ``lo_start`` simulates the whole receiver, so the channels sit at VCM
+     - ``lo_start`` at every corner
