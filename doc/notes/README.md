@@ -24,6 +24,7 @@ and a figure that a later design replaced says so.
 
 | note | what it records |
 |---|---|
+| [Phase margin of a loop of the wrong sign](loop-margin-sign.md) | the unreduced margin that passed a loop of the wrong sign, and the in-band margin that read a low-frequency lead as −180° |
 | [Held switch against the switching one](held-switch.md) | why the held benches add a series resistance to match the switching RSW (its one-level measurement is superseded by the switching side note) |
 | [CI time](ci-time.md) | what each speed change of the receiver transients and benches saved, and how the figures moved |
 | [Loop bench read the reference source](loop-probe-source.md) | a loop gain spoilt by the reference source's AC magnitude |

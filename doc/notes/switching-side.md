@@ -48,6 +48,13 @@ held deck runs the same pilot at every code. The switching null is where the in-
 to the main output, scaled over the codes by the held aux outputs, crosses one. `conv` prints
 `held_null`, `switching_null` and `code_error`, their distance, which row `code_error` holds to one code.
 
+The pilot's frequency took two tries, at tt on the working tree of commit 5f56875 with the former LO
+driver. A 10 MHz pilot inside the 50 ns window of the tone is half a period long, and it leaked into the
+tone's bin: the gain read 18.80 dB where the former run gave 19.54 dB. A 40 MHz pilot fits that window
+twice, but at 40 MHz the held aux output was 0.74 of the main output at code 7, so the null lay some ten
+codes below the range and could only be extrapolated. The pilot is therefore at 10 MHz, read over a
+100 ns window in which the tone makes two periods.
+
 At tt on the tree of commit 1a9da1b (which also carries the new LO gate bias of `doc/notes/lo-start.md`),
 `noise` found code 5 with a side of 114.3 Ω, and `conv` gave a held null of 4.75 and a switching null of
 4.61, a code error of 0.13. Against the CI run of de1b5f1 (code 7), the tone's gain moved from 19.54 to
