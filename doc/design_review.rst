@@ -545,8 +545,7 @@ the start-up trim, which is not built yet; their covering rows stand in ``signof
    * - T3
      - A 10 MHz pilot is half a period of the 50 ns ``conv`` window, so the tone leaks 0.42 to 0.85 of
        its amplitude into the pilot's bin and the pilot into the S11 bin. A first cut here with the pilot
-       inside a 50 ns window moved the gain by 0.7 dB; a 40 MHz pilot in that window was coherent, but
-       its null lay far outside the code range.
+       inside a 50 ns window moved the gain by 0.7 dB.
      - Breaks the code check and S11
      - The ``conv`` transient with the pilot reads a 100 ns window, one period of the 10 MHz pilot and
        two of the tone; with it the tone's figures stayed within a rounding of the former run

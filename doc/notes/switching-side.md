@@ -51,9 +51,12 @@ to the main output, scaled over the codes by the held aux outputs, crosses one. 
 The pilot's frequency took two tries, at tt on the working tree of commit 5f56875 with the former LO
 driver. A 10 MHz pilot inside the 50 ns window of the tone is half a period long, and it leaked into the
 tone's bin: the gain read 18.80 dB where the former run gave 19.54 dB. A 40 MHz pilot fits that window
-twice, but at 40 MHz the held aux output was 0.74 of the main output at code 7, so the null lay some ten
-codes below the range and could only be extrapolated. The pilot is therefore at 10 MHz, read over a
-100 ns window in which the tone makes two periods.
+twice, and its first held sweep put the null some ten codes below the range, but that sweep had the
+p half's pilot on the wrong nodes (the RB search reused a variable name and overwrote the list of RB's
+ends, fixed before any committed run). A corrected held sweep at 40 MHz on the tree of b35bb10 at tt puts
+the null at 4.29 with 2 Ω and 7.38 with 15 Ω added per side, inside the range, so 40 MHz would have
+served as well. The pilot stays at 10 MHz, the noise figure's IF, read over a 100 ns window in which
+the tone makes two periods.
 
 At tt on the tree of commit 1a9da1b (which also carries the new LO gate bias of `doc/notes/lo-start.md`),
 `noise` found code 5 with a side of 114.3 Ω, and `conv` gave a held null of 4.75 and a switching null of
