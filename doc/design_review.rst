@@ -563,3 +563,22 @@ the start-up trim, which is not built yet; their covering rows stand in ``signof
      - False failure
      - ``lo_start`` simulates the whole receiver, so the channels sit at VCM
      - ``lo_start`` at every corner
+
+Findings on the datasheet
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 15 25 15
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - 1 nF coupling to a grounded source misses ``cm_settle`` at ff_cold. A 2 GHz LO does not convert
+       at 1.08 V.
+     - Misleads the user
+     - The datasheet names both, the README the source
+     - ``gain_2ghz`` at every corner (stretch)

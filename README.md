@@ -189,7 +189,7 @@ off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/p
 
 | port | direction | function |
 |---|---|---|
-| RFP, RFN | in | RF input, 100 Ω differential, no DC (held at the baseband common mode inside) |
+| RFP, RFN | in | RF input, driven from a floating 100 Ω differential source (a balun's secondary with its centre tap left open, as in the testbenches), because the input sits at the baseband common mode inside |
 | LO0 to LO3 | in | 25 % LO phases, LOk high during the k-th quarter of the period, 0 to VDD |
 | OUTIP, OUTIN | out | combined I output |
 | OUTQP, OUTQN | out | combined Q output, 90° ahead of I for a tone above the LO |

@@ -39,7 +39,7 @@ circuit that releases the LNTA after power-up.
 
 | pin | direction | function |
 |---|---|---|
-| RFP, RFN | in | RF input, 100 Ω differential. Couple it without DC, because the input sits at the baseband common mode inside. |
+| RFP, RFN | in | RF input. It must be driven from a floating 100 Ω differential source, because the input sits at the baseband common mode inside. |
 | LO0 to LO3 | in | 25 % LO phases, 0 to VDD. LOk is high during the k-th quarter of the LO period. |
 | OUTIP, OUTIN | out | combined I output |
 | OUTQP, OUTQN | out | combined Q output, 90° ahead of I for a tone above the LO |
@@ -52,12 +52,14 @@ circuit that releases the LNTA after power-up.
 |---|---|
 | supply VDD | 1.08 to 1.32 V, 1.2 V nominal |
 | temperature | −40 to 85 °C |
-| LO frequency | 1 GHz for the specified rows, 2 GHz for the stretch row `gain_2ghz` |
+| LO frequency | 1 GHz, at which every specified row holds. A 2 GHz LO converts at tt (the stretch row `gain_2ghz`), but at 1.08 V (ss_hot, ss_cold) the LO drivers do not pass it, so the receiver does not convert there. |
 | LO drive | four 25 % phases, 0 to VDD, from 50 Ω with 30 ps edges in the testbenches |
-| RF input | up to 2 GHz |
 | IF | 1 to 20 MHz |
-| source | 100 Ω differential |
+| source | 100 Ω differential and floating, for example a balun's secondary with its centre tap left open, as in the testbenches |
 | output load | 0.5 pF on each output pin in the testbenches |
+
+With 1 nF coupling capacitors to a grounded source, the output common mode is not within 50 mV of its
+final value 1 µs after a fast supply ramp at ff_cold.
 
 The receiver was characterized at the four corners below. The passives (rppd, MIM and HBT) take the
 kit's worst-case (wcs) or best-case (bcs) sets where given, and typical values elsewhere.
