@@ -46,9 +46,10 @@ with it, which differs from b35bb10's in listing the rows of parts not built yet
 
 The limits were copied again after that run, and the stretch row `gain_2ghz` now runs at every corner.
 The CI run of commit 845ea95 (1411 s of wall time, 154 CPU-minutes, the same verdicts) gave it 0.47 dB
-at tt and 0.10 dB at ff_cold. At ss_hot and ss_cold the LO drivers do not pass a 2 GHz LO (G0 swings
-from 0.541 V to 0.556 V at ss_hot, with the baseband at 0.492 V), so no switch turns on. The gain at 2 GHz
-read −117.7 dB and −144.7 dB there, and the row prints unmet but, as a stretch row, gates nothing.
+at tt and 0.10 dB at ff_cold. At ss_hot and ss_cold the LO drivers do not pass a 2 GHz LO (in that
+run's `conv2g` waveforms G0 swings from 0.541 V to 0.556 V at ss_hot, with the baseband at 0.492 V), so
+no switch turns on. The gain at 2 GHz read −117.7 dB and −144.7 dB there, and the row prints unmet but,
+as a stretch row, gates nothing.
 
 | row | limit | worst | at | bench | view | status |
 |---|---|---|---|---|---|---|

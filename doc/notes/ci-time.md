@@ -52,7 +52,7 @@ running beside it. The `spec` and `faults` times are signoff's own for `signoff/
 | 402fec8 | 2414 s (40 min) | 258 min | 1784 s | 598 s | the changes of the table above, the pilot, `lo_start` and the new LO gate bias |
 | 64c0ca0 | 1746 s (29 min) | 179 min | 1177 s | 542 s | the held decks' nodesets, and no RF2 sweep in the mismatch samples |
 | b35bb10 | 1619 s (26 min) | 161 min | 1070 s | 522 s | the `startup` step ceiling of 50 ns |
-| 845ea95 | 1411 s (24 min) | 154 min | 976 s | 409 s | `conv2g` at every corner in place of tt alone |
+| 845ea95 | 1411 s (23 min) | 154 min | 976 s | 409 s | `conv2g` at every corner in place of tt alone |
 
 In the run of 64c0ca0 the last rows were the `startup` runs, which took up to 13 minutes at ss_cold, and
 the faults were led by `lnta_source_to_rail`, which runs the `model` bench at two corners at a time.
